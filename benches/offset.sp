@@ -1,0 +1,52 @@
+Noosig residual offsets of the rectifier op-amp and the comparator after calibration
+.param nclk=1500
+.include benches/inc/supplies.inc
+.include cells/noosig_analog.spice
+.include cells/noosig.spice
+
+* clock and reset through kit buffers, 5 ns edges
+VCLKS clk_src 0 PULSE(0 {vdd} 20u 5n 5n 495n 1u {nclk})
+XBCLK clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_1
+VRSTS rst_src 0 PWL(0 0 50u 0 50.005u {vdd})
+XBRST rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_1
+
+* detector and logic, with the rectifier input driven by the bench in place of the gain stage
+XBIAS ibias iba1 ibr ibrd ibc ibcd vdd 0 bias
+XCORE gout vref vth level rsign csign
++ rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 rhalf rcal
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 chalf ccal losi
++ ibr ibrd ibc ibcd vdd 0 noosig_core
+XLOGIC clk rst_n rsign csign
++ rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 rhalf rcal
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 chalf ccal losi readyi faulti vdd 0 noosig_logic
+
+* 5 mV below VREF to read A2, then a slow ramp that carries LEVEL across VTH
+VGS gout_src 0 PWL(0 0 10u 0.395 1.7m 0.395 1.7001m 0.3668 1.8m 0.3668 2.8m 0.3568)
+RGS gout_src gout 2k
+
+.tran 100n 2.8m
+.save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
+
+.control
+run
+meas tran vsup find v(vdd) at=1m
+let vhalf = vsup/2
+meas tran ready_late find v(readyi) at=1.6m
+if ready_late lt vhalf
+  echo "calibration did not end by 1.6 ms"
+end
+
+* A2 in its loop: OUT - VREF = (VREF - GOUT) + 2 Vos
+meas tran o avg v(xcore.out) from=1.6m to=1.7m
+meas tran f avg v(vref) from=1.6m to=1.7m
+meas tran g avg v(gout) from=1.6m to=1.7m
+let rect_mv = abs((o - f) - (f - g))/2*1000
+
+* comparator: Vos = THR - LEVEL where CMP first rises
+meas tran t_trip when v(csign)=vhalf rise=1 from=1.8m
+meas tran lev_trip find v(level) at=$&t_trip
+meas tran thr_trip find v(xcore.thr) at=$&t_trip
+let comp_mv = abs(thr_trip - lev_trip)*1000
+print rect_mv comp_mv
+.endc
+.end

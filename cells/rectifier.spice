@@ -1,0 +1,56 @@
+* Noosig precision full-wave rectifier: A2, matched resistor pair, follower, trim DAC and clamp
+
+.subckt rectifier GOUT OUT FB VREF AOUT CAL CAL_N D0 D1 D2 D3 D4 D5 HALF IB IBD VDD VSS
+
+* matched resistor pair, two interleaved pieces each
+XRA1 GOUT RA VSS sky130_fd_pr__res_high_po w=1.41 l=107.2   $ input R, first half of 50 k, 1.41 um wide for 0.05 dB matching
+XRA2 RA MID VSS sky130_fd_pr__res_high_po w=1.41 l=107.2    $ input R, second half
+XRB1 MID RB VSS sky130_fd_pr__res_high_po w=1.41 l=107.2    $ feedback R, first half
+XRB2 RB FB VSS sky130_fd_pr__res_high_po w=1.41 l=107.2     $ feedback R, second half
+XCL MID FB sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 53 fF lead, about the midpoint capacitance so the feedback divider stays flat
+
+* calibration switches
+XS1 MID CAL_N INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 1 k at 0.4 V, small against R/2
+XS2 INN CAL VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ shorts the input to VREF during trim, no DC current
+
+* amplifier and trim
+XA2 VREF INN AOUT MILLER TRIMP TRIMN IB VDD VSS opamp
+XDAC D0 D1 D2 D3 D4 D5 HALF TRIMP TRIMN IBD VDD VSS trim_dac
+
+* follower
+XMF VDD AOUT OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 uA at 0.6 V out with AOUT below 1.3 V at ss_cold
+
+* clamp bias, mirrored from the op-amp pin diode
+XMPT CTAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 12 uA tail, splits evenly at full clamp current
+XMPO WREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ 1 uA through the offset resistor
+XMPN CBN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA into the NMOS reference
+XMNR CBN CBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low density for a 0.1 V Vdsat on the sinks
+XMNS1 WREP CBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, replica plus offset current, works down to 0.15 V
+XMNS2 GATE CBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 uA dead zone
+
+* replica of the follower, shifted up by the offset resistor
+* While MF is off the clamp holds AOUT where WREF meets VREF, 0.2 to 0.3 V below the
+* level at which MF carries 0.1 uA. The replica runs at twice the follower's density
+* there, so its source never falls below about 0.15 V for the sink.
+XMR VDD AOUT WREP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1 uA, same length as MF
+XROFF WREF WREP VSS sky130_fd_pr__res_high_po w=0.35 l=300   $ 300 k, 0.3 V at 1 uA
+XCOFF WREF WREP sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF bypass keeps the offset resistor out of the clamp loop
+
+* clamp pair and dead zone
+* GATE stays near VSS until the pair's left current exceeds the 1 uA sink, so XMJ draws
+* nothing from the Miller node while MF conducts. XS3 releases the clamp during trim.
+XMC1 GATE WREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ conducts as AOUT falls to the clamp level
+XMC2 VSS VREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMC1, VREF sees only this gate
+XMD GATE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode above the dead zone
+XMJ MILLER GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8x XMD, sinks up to 40 uA, more than the first stage can push
+XS3 GATE CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ minimum switch, only has to hold GATE down
+
+* wire loads
+CwMID MID VSS 10f      $ resistor midpoint
+CwINN INN VSS 5f       $ switch to the op-amp input
+CwAOUT AOUT VSS 15f    $ op-amp output to the follower, replica and pin
+CwOUT OUT VSS 10f      $ follower source to the pin
+CwGATE GATE VSS 3f     $ dead-zone node
+CwWREF WREF VSS 3f     $ clamp input
+CwWREP WREP VSS 3f     $ replica source
+.ends rectifier

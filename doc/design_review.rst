@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by readers who had no
+part in it. They worked concrete cases by hand (headroom, range, stability at the worst corner, the
+logic's sequences, run times) and reported only faults they could show. Nothing was simulated at
+that stage. The table keeps each finding with the change it caused and the bench that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a clamp on A2's output alone, the Miller node runs to its rail in every positive half.
+       At the next negative crossing it must come back 0.5 to 0.9 V before the output moves, so the
+       dead time costs 0.9 to 1.4 mV of mean at 3 mV and 25 MHz (-0.4 to -0.7 dB).
+     - blocks level_3mv
+     - The clamp steers current into the Miller node from a local loop against a replica of MF's
+       turn-on, so both nodes stay within about 0.25 V of where the loop needs them.
+     - rect bench (dead_shift_mv, project row rect_dead_shift) and the level rows
+   * - 2
+     - An input corner of 100 kohm and 100 pF lies at 15.9 kHz at tt and 20.6 kHz at ff_hot, which
+       costs 0.11 to 0.18 dB at 100 kHz and up to 0.68 dB at 50 kHz.
+     - blocks level_3mv at ff_hot
+     - R1 = 200 kohm with Cin = 100 pF keeps the corner at or below 10 kHz at ff_hot. R1 and R2 share
+       one width, and R2/R1 is centred for 20.0 dB at 100 kHz at tt. Cin's bottom plate is on IN.
+     - gain bench (project row gain_100k) and the level rows
+   * - 3
+     - When the tap select followed the raw comparator output, a 5 mV tone present from power-up
+       left the comparator on the tap at READY, and LOS deasserted 1.6 dB below its threshold.
+     - functional fault
+     - The tap select follows LOS, which is high from reset until READY, so every operation starts on VTH.
+     - handover bench (project row handover)
+   * - 4
+     - At ss_cold the pair's gm and A2's GBW are highest. With the inverting-node pole and a slow OUT
+       pole at small MF currents the loop keeps only 50 to 52 degrees.
+     - risks rect_phase_margin
+     - A lead capacitor across the OUT-side resistor cancels the inverting-node pole. The bench
+       sweeps MF from 0.1 to 4 uA.
+     - pm_rect bench, worst over the sweep
+   * - 5
+     - A DAC current into a pair in weak inversion gives a step of 0.39 mV at -40 C and a range of
+       12.2 mV against the 12 mV row.
+     - risks the trim range rows at ss_cold
+     - The pair runs in moderate inversion, which keeps the step within 0.42 to 0.62 mV.
+     - trim bench (ranges and steps)
+   * - 6
+     - Reading the trim range with A2's input 5 mV below VREF turns MF off at code 0, so the bench
+       would read 10.4 mV for a good DAC.
+     - false failure of rect_trim_range
+     - Codes 0 and 63 are read with the input 40 mV below VREF. The 5 mV read stays for the
+       residual after calibration.
+     - trim bench
+   * - 7
+     - A clamp replica on VREF draws current through its 1 kohm source, and each uA there moves both
+       thresholds by 0.23 dB.
+     - risks los_deassert and the level rows
+     - The replica sees VREF only through a gate and takes its current from the bias mirror.
+     - chain bench (project row vref_current)
+   * - 8
+     - A 64-cycle trial resolves only 0.15 to 0.22 mV when A2's output starts from a rail.
+     - eats the rect_offset margin
+     - A2's trials last 128 cycles and the comparator's 64.
+     - offset bench at every corner with 6 seeds
+   * - 9
+     - The residual budget had no term for the step at mid-code, where small offsets land. Units in
+       weak inversion spread that step by 0.27 to 0.55 LSB.
+     - risks the offset rows
+     - DAC units run in strong inversion with at most 2 % current mismatch each.
+     - offset bench, and the trim bench prints the step between codes 31 and 32
+   * - 10
+     - The kit's res_high_po mismatch gives 0.88 % per resistor of the 50 kohm pair at 0.35 um, or
+       0.16 dB at 3 sigma.
+     - the product claim (CI's level rows run without mismatch)
+     - The pair is 1.41 um wide and R1's area is sized for 0.1 dB at 3 sigma.
+     - the model's spread, and a mismatch run of the level bench outside CI (not yet built)
+
+Second review
+-------------
+
+A second reading of the plan, again without simulation, raised three more cases. The first two
+are still open and stand in the list of open items. The third is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Calibration runs once at power-up, but the die then moves over the whole temperature range.
+       If the DAC step follows the pair's gm, a code found at -40 C with 0.42 mV steps gives
+       0.62 mV steps at 85 C, and a 6 mV offset comes back as a 3 mV residual (1.3 to 1.5 dB at
+       3 mV peak). Every bench calibrates and measures at one temperature, so nothing shows it.
+     - risks the level rows in use
+     - Both trimmed pairs now carry source degeneration, which holds the step within 0.45 to
+       0.56 mV across the corners, but the step of one die over temperature has not been
+       measured, and no bench applies codes found at one end of the range at the other.
+     - open: a drift bench with mismatch, and the model's residual over temperature
+   * - 12
+     - While MF is off the clamp closes its own loop through A2's second stage, with no division
+       by the resistor pair. It can oscillate while the main loop shows 55 degrees, and pm_rect
+       never sees it because MF then conducts.
+     - risks the level rows, and the requirement that every feedback loop is shown stable
+     - none yet
+     - open: a bench that breaks the clamp loop with MF off and the input 30 and 200 mV above
+       VREF, and a row on its phase margin at every corner
+   * - 13
+     - If LOS were registered, a system that stops CLK after READY would leave LOS and the tap
+       select frozen, so a lost tone would never raise LOS.
+     - functional fault
+     - LOS is the combinational !(READY and CMP), so it needs no clock after READY. The tap
+       select follows LOS.
+     - step bench, which stops CLK before the steps (assert_time, deassert_time)

@@ -1,0 +1,105 @@
+# Design failures
+
+Each entry is a fault we met while building Noosig, with its cause and the fix that stands.
+
+## Calibration logic and its co-simulation
+
+**The Verilator library came out as a hidden file.** ngspice's vlnggen names the library after
+the first source that ends in `.v`. With only `.sv` sources it wrote `build/.so` and
+`build/_obj_dir`. The Makefile now links the wrapper as `build/noosig_cal_cosim.v` and passes it
+first.
+
+**A failed library build looked like a success.** vlnggen ends with `quit`, so it exits 0 even
+when Verilator fails. The Makefile checks that the library exists after the build.
+
+**The codes were 0, not 32, during the supply ramp.** Verilator starts every signal at 0, so an
+RST_N that is low from time zero has no falling edge, and the asynchronous reset only took effect
+at the first clock edge. Building with `--x-initial-edge` applies the reset values at the first
+evaluation.
+
+**ngspice warned of an impossible output delay.** With `delay=1n` on the d_cosim model the
+reset outputs were scheduled before the first time step. A delay of 10 ns removes the warning
+without changing the results.
+
+**A comparison in the control language wrote a file.** In a `let`, `>` is an output redirect,
+so `let x = a > b` created a file and left x unset. Benches use `gt` and `lt`.
+
+## Op-amps, gain stage and rectifier
+
+**A standard PMOS pair could not sit at 0.4 V.** pfet_01v8 has a threshold of about 1.0 V
+(1.15 V at ss_cold) at the lengths we use, so the pair had no headroom at VREF. Every PMOS in the
+op-amp is pfet_01v8_lvt.
+
+**The trim step moved with the pair's gm.** Moderate inversion alone gave a gm ratio of about 1.2
+between ss_cold and tt, which would have put A2's step near 0.41 mV at ss_cold. A 1.2 kohm
+res_high_po degeneration on each side of the pair holds the step within 0.455 to 0.531 mV.
+
+**A2's PMOS cascode mirror fell into triode at ff_hot.** There the low-Vt PMOS has only 0.33 V of
+Vsg, and a separately biased cascode left no room. A2's gain fell to 41 dB and its offset grew to
+8 mV, which first looked like a 2 mV dead-time shift in the rect bench. The cascode gates are now
+self-biased on a 7.5 kohm resistor, and the mirror and the output device share one density.
+
+**A2 kept 0.25 mV of systematic offset at ss_cold.** The two NMOS cascode drains sat at different
+voltages. A matched resistor in the output branch brings it to about 0.1 mV at every corner.
+
+**The clamp replica starved its own sink.** At 40 times MF's turn-on density the replica's source
+sat at 0.07 V, its sink collapsed and AOUT fell to 0 V. The replica now runs at twice MF's density
+(W = 20 at 1 uA, against MF at W = 4), which keeps its source at 0.15 V or more.
+
+**A clamp too close to turn-on let MF leak.** With a 0.23 V offset MF carried 3 to 8 nA while it
+should have been off, and the output mean read 0.19 to 0.29 mV high at 30 mV and 100 kHz. The
+offset is now 0.3 V (300 kohm at 1 uA), and the leakage about 0.1 nA.
+
+**A1 lost 0.125 dB into the rectifier's input at ff_hot.** Its DC gain of about 60 dB against the
+50 kohm load left an in-phase gain error. A1 now uses its own op-amp variant (opamp_gain), without
+degeneration and with a doubled output stage.
+
+**The gain bench drifted.** Charge left on Cin after the supply ramp moved through the measurement
+window by up to 0.1 dB, and a step of T/200 biased the result by 0.02 dB. The bench sets Cin's
+top plate with `.ic` and uses a step of T/1000.
+
+## Trim DACs, comparator and ladder
+
+**DAC units lost their headroom at ss_cold.** Standard-Vt steering switches with their body at
+VDD needed 1.07 to 1.21 V, which left the MSB's units 0.41 V, at the edge of saturation. The
+switches are low-Vt.
+
+**Multi-finger DAC bits were wrong at the corners.** Building bit i as one device of 2^i fingers
+cut the simulation time, but the kit's ss and ff corners scale a multi-finger device differently
+from its single fingers (a 32-finger device carried 35.1 single fingers' current at ss_cold and
+30.4 at ff_hot). That gave 10 to 14 % of DNL at mid-code. Every unit is again its own instance.
+
+**The mid-code step was 5 % short.** With one switch size for every bit, the MSB's switch ran at
+32 times the LSB's density, its source sat lower, and the units' output conductance did the rest.
+Each switch's width now follows its bit's current, and the step at mid-code is within 1 %.
+
+**The comparator pair had no headroom at ss_cold.** A standard-Vt PMOS pair needs 1.2 V of Vsg
+there, and 0.6 V plus 1.2 V is more than 1.62 V. The pair is low-Vt with its well on the tail.
+
+**The comparator pair fell into triode at ff_hot.** The low-Vt pair's sources sat at 0.91 V while
+a W = 4, L = 4 mirror held the drains at 0.8 to 0.97 V, which gave 10 mV of systematic offset and
+a step of 0.81 mV. The mirror and second stage are now W = 16, L = 4.
+
+**The comparator's trim step drifted with temperature.** Without degeneration the pair's gm moved
+by a factor of 1.33 to 1.40 from ss_cold to ff_hot. A 2.35 kohm source resistor on each side
+holds the step within 0.45 to 0.56 mV.
+
+**The comparator's IB pin sat too low for the bias sink.** A standard-Vt diode held it at 0.35 V at
+ss_cold. A low-Vt W = 20, L = 2 diode keeps it at 0.78 V.
+
+**The first bias block gave the DACs 10 uA.** The DACs take Iu = IREF/20, so 10 uA made the steps
+20 times too large. IBRD is now 0.77 uA and IBCD 0.5 uA, both made of the bias block's own
+finger so that they follow IBIAS.
+
+**A 1:20 mirror of unlike fingers was 17 % short.** A W = 2 output against a W = 10 reference gave
+0.41 uA for 0.5 uA at tt and 0.39 uA at ss_cold. Every bias branch is now built from one W = 2,
+L = 8 finger.
+
+## Benches
+
+**The first chain run did not finish in 30 minutes.** A free-running 1 MHz clock through kit
+cells costs about 50 time steps a microsecond whatever the tone does. The benches now stop CLK
+after READY, when the logic is idle, and run with KLU and reltol = 3e-3.
+
+**Trip points came out quantised.** With a 200 ns maximum step the comparator's trip points fell on
+a 0.04 mV grid. The trim bench limits the step to 50 ns during its ramps.

@@ -1,0 +1,42 @@
+# Verification notes
+
+The benches and their figures are judged by `signoff run signoff/noosig.toml`. This page keeps the
+facts about the benches themselves that a reader of their results needs.
+
+## Solver settings
+
+Every simulation runs with KLU and reltol = 3e-3 (`[spice]` in `signoff/noosig.toml`). We checked
+the effect once on the level bench at tt, schematic, against ngspice's defaults (Sparse 1.3 and
+reltol = 1e-3):
+
+| Figure | defaults | KLU, reltol 3e-3 |
+|---|---|---|
+| err_2mv_db | -0.2212 | -0.2210 |
+| err_3mv_db | -0.1537 | -0.1533 |
+| err_6mv_db | -0.0836 | -0.0831 |
+| err_10mv_db | -0.0550 | -0.0542 |
+| err_20mv_db | -0.0338 | -0.0328 |
+
+The largest difference is 0.001 dB. On a 200 us stretch of the chain with the clock running the
+looser settings took 37 s against 65 s.
+
+## Clock
+
+The chain benches stop CLK after 1500 cycles (1.52 ms), about 60 us after READY. The logic is idle
+from then on, and LOS and the tap select need no clock, so the analog behaviour is unchanged. A
+running 1 MHz clock through kit cells costs about 50 time steps a microsecond, and the chain benches
+would not finish within signoff's 30-minute limit with it.
+
+## Definitions
+
+| Figure | Definition |
+|---|---|
+| level err_Nmv_db | 20 log of the mean of LEVEL - VREF over 10 periods, after at least 350 us at that amplitude, over 6.3662 x Vpk |
+| deassert_db, hysteresis_db | tone amplitude in dB re 6 mV peak where LOS falls on a 1.5 dB/ms rising ramp, and its difference from where LOS rises on the falling ramp. The filter's lag of about 0.06 dB each way is left in. |
+| assert_us, deassert_us | time from the amplitude step to the LOS edge at VDD/2 |
+| rect_mv | A2's residual, (OUT - VREF - (VREF - GOUT)) / 2 with GOUT 5 mV below VREF |
+| comp_mv | THR - LEVEL where CMP first rises on a slow ramp of LEVEL across VTH |
+| rect_range_mv, comp_range_mv | half the offset span from code 0 to code 63, with HALF = 0 |
+| dead_shift_mv | mean of abs(GOUT - VREF) less the mean of OUT - VREF, 100 kHz, the worse of 30 and 200 mV |
+| total_ua | mean current from VDD over 100 us after READY, plus the 10 uA of IBIAS |
+| vref_current_ua | the larger magnitude of the mean current through VREF's 1 kohm source, with the tone and in silence |
