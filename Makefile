@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test clean
+.PHONY: all sim lint test clean logic-bench reset-test flow
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -38,6 +38,37 @@ lint:
 
 test: all lint
 	$(SIGNOFF) run $(CONFIG)
+
+# Logic benches, each printing one figure
+
+LOGIC_BENCH := tb_noosig_cal
+RESET_BENCH := tb_noosig_cal_reset
+
+build/logic/$(LOGIC_BENCH): rtl/noosig_cal.sv tests/logic/$(LOGIC_BENCH).sv
+	rm -rf build/logic
+	mkdir -p build/logic
+	verilator --binary --timing --timescale 1ns/1ps -j 2 --Mdir build/logic \
+		--top-module $(LOGIC_BENCH) -o $(LOGIC_BENCH) $^ \
+		> build/logic/build.log 2>&1 || { cat build/logic/build.log; exit 1; }
+
+# Verilator prints a notice of the finish after the figure, so the log goes out without it.
+logic-bench: build/logic/$(LOGIC_BENCH)
+	build/logic/$(LOGIC_BENCH) +verilator+quiet > build/logic/run.log 2>&1 || { cat build/logic/run.log; exit 1; }
+	grep -v 'Verilog \$$finish' build/logic/run.log
+	grep -q '^failures = [0-9]' build/logic/run.log
+
+reset-test:
+	rm -rf build/reset
+	mkdir -p build/reset
+	iverilog -g2012 -s $(RESET_BENCH) -o build/reset/$(RESET_BENCH).vvp \
+		rtl/noosig_cal.sv tests/reset/$(RESET_BENCH).sv
+	vvp -n build/reset/$(RESET_BENCH).vvp > build/reset/run.log 2>&1 || { cat build/reset/run.log; exit 1; }
+	cat build/reset/run.log
+	grep -q '^unknown_outputs = [0-9]' build/reset/run.log
+
+# Calibration logic through the stock OpenROAD flow, routed in build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build spec

@@ -20,11 +20,12 @@ XLOGIC clk rst_n rsign csign
 + rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 rhalf rcal
 + ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 chalf ccal losi readyi faulti vdd 0 noosig_logic
 
-* 5 mV below VREF to read A2, then a slow ramp that carries LEVEL across VTH
-VGS gout_src 0 PWL(0 0 10u 0.395 1.7m 0.395 1.7001m 0.3668 1.8m 0.3668 2.8m 0.3568)
+* 5 mV below VREF to read A2 once its search is over, then a ramp of 20 mV/ms that carries LEVEL
+* across VTH after READY
+VGS gout_src 0 PWL(0 0 10u 0.395 1.4m 0.395 1.4001m 0.3668 1.5m 0.3668 2.0m 0.3568)
 RGS gout_src gout 2k
 
-.tran 100n 2.8m
+.tran 100n 2.0m
 .save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
 
 .control
@@ -37,13 +38,13 @@ if ready_late lt vhalf
 end
 
 * A2 in its loop: OUT - VREF = (VREF - GOUT) + 2 Vos
-meas tran o avg v(xcore.out) from=1.6m to=1.7m
-meas tran f avg v(vref) from=1.6m to=1.7m
-meas tran g avg v(gout) from=1.6m to=1.7m
+meas tran o avg v(xcore.out) from=1.3m to=1.4m
+meas tran f avg v(vref) from=1.3m to=1.4m
+meas tran g avg v(gout) from=1.3m to=1.4m
 let rect_mv = abs((o - f) - (f - g))/2*1000
 
 * comparator: Vos = THR - LEVEL where CMP first rises
-meas tran t_trip when v(csign)=vhalf rise=1 from=1.8m
+meas tran t_trip when v(csign)=vhalf rise=1 from=1.5m
 meas tran lev_trip find v(level) at=$&t_trip
 meas tran thr_trip find v(xcore.thr) at=$&t_trip
 let comp_mv = abs(thr_trip - lev_trip)*1000

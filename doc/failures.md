@@ -103,3 +103,31 @@ after READY, when the logic is idle, and run with KLU and reltol = 3e-3.
 
 **Trip points came out quantised.** With a 200 ns maximum step the comparator's trip points fell on
 a 0.04 mV grid. The trim bench limits the step to 50 ns during its ramps.
+
+**A2's native offset is wider than its trim range.** The offset bench at ss_cold left 4.08 mV in
+one of six samples, because the search ended at a code limit. A DC run of the op-amp alone over
+12 seeds at tt gave a sigma of 8.2 mV and offsets up to 14 mV, against a trim range of 14.4 mV at
+ss_cold. Injecting 1 mV at each gate showed that the folding sinks weigh 2.9 times the input pair
+and the PMOS mirror about 1. Lengthening the sinks to L = 4 (with the cascode bias raised to keep
+them saturated) only brought the sigma to 6.7 mV, so the rest comes from the pair and the mirror
+too. This is not fixed yet. The row stays open, and the next step is degeneration in the sinks
+and the mirror with larger devices, checked against the phase margin and the dead time.
+
+## Logic flow
+
+**The LOS path budget was swamped by the output delay.** `set_max_delay 5 -from comp_sign -to los`
+showed -195 ns of slack, because OpenSTA subtracts the port's 200 ns output delay from a max
+delay. The bound is now the output delay plus the 5 ns LOS budget.
+
+**An input delay on the asynchronous signs counted against their bound.** rect_sign and
+comp_sign get an input delay of 0, and their max delay alone bounds them.
+
+**Clean reports are empty files.** The router's DRC report and the antenna report are empty on a
+clean run, so counting their lines proves nothing. The antenna count is read from the routing log,
+and the DRC marker count is checked against the router's own last count, so a stale report fails.
+
+**The flow wrote outside the build.** Its image step writes to /tmp/runtime-root when
+XDG_RUNTIME_DIR is unset, so the flow script points it inside build/flow.
+
+**Reset removal needed repair at the fast corner.** With a minimum input delay of 0 on rst_n the
+flow added two delay cells on it. The removal slack at the fast corner is then 0.39 ns.
