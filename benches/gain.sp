@@ -34,7 +34,7 @@ XGAIN in gout gout vref ibg vdd 0 gain_stage
 .ic v(xgain.a)=0.4
 
 * load: the rectifier and its smoothing filter
-XRECT gout out out vref aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibd vdd 0 rectifier
+XRECT gout out out vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibd vdd 0 rectifier
 XFILT out level 0 smoothing_filter
 
 * Amplitudes are the fundamental by correlation over whole periods from 200 us, after

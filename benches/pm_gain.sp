@@ -28,7 +28,7 @@ CTONE in 0 1p
 XGAIN in gout fb vref ibg vdd 0 gain_stage
 
 * load: the rectifier and its smoothing filter
-XRECT gout out out vref aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibd vdd 0 rectifier
+XRECT gout out out vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibd vdd 0 rectifier
 XFILT out level 0 smoothing_filter
 
 * loop break: series voltage and shunt current injection (Tian), run one after the other

@@ -24,7 +24,7 @@ XBCN one 0 0 vdd vdd cal_n sky130_fd_sc_hd__buf_1
 VGS gsrc 0 {0.4 - vofs}
 RGS gsrc gout 2k
 
-XDUT gout out fb vref aout cal cal_n d0 d1 d2 d3 d4 d5 half ib ibd vdd 0 rectifier
+XDUT gout out fb vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ib ibd vdd 0 rectifier
 
 * smoothing filter load
 XFILT out level 0 smoothing_filter

@@ -25,7 +25,7 @@ XBCN one 0 0 vdrv vdrv cal_n sky130_fd_sc_hd__buf_1
 VSIG sig 0 SIN(0.4 {amp} {freq} 8u)
 RSIG sig gout 2k
 
-XDUT gout out out vref aout cal cal_n d0 d1 d2 d3 d4 d5 half ib ibd vdd 0 rectifier
+XDUT gout out out vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ib ibd vdd 0 rectifier
 
 * smoothing filter load
 XFILT out level 0 smoothing_filter

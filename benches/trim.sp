@@ -23,7 +23,7 @@ XBIAS ibias iba1 ibr ibrd ibc ibcd vdd 0 bias
 * rectifier closed loop with its input 40 mV below VREF, so MF conducts at both ends
 VGS gout_src 0 PWL(0 0 10u 0.36)
 RGS gout_src gout 2k
-XRECT gout out out vref aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibrd vdd 0 rectifier
+XRECT gout out out vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibrd vdd 0 rectifier
 XFILT out level 0 smoothing_filter
 
 * comparator against VTH, input ramped up and down through 1 kohm in every code

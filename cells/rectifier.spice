@@ -1,6 +1,6 @@
 * Noosig precision full-wave rectifier: A2, matched resistor pair, follower, trim DAC and clamp
 
-.subckt rectifier GOUT OUT FB VREF AOUT CAL CAL_N D0 D1 D2 D3 D4 D5 HALF IB IBD VDD VSS
+.subckt rectifier GOUT OUT FB VREF AOUT CSENSE CAL CAL_N D0 D1 D2 D3 D4 D5 HALF IB IBD VDD VSS
 
 * matched resistor pair, two interleaved pieces each
 XRA1 GOUT RA VSS sky130_fd_pr__res_high_po w=1.41 l=107.2   $ input R, first half of 50 k, 1.41 um wide for 0.05 dB matching
@@ -31,8 +31,10 @@ XMNS2 GATE CBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * replica of the follower, shifted up by the offset resistor
 * While MF is off the clamp holds AOUT where WREF meets VREF, 0.2 to 0.3 V below the
 * level at which MF carries 0.1 uA. The replica runs at twice the follower's density
-* there, so its source never falls below about 0.15 V for the sink.
-XMR VDD AOUT WREP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1 uA, same length as MF
+* there, so its source never falls below about 0.15 V for the sink. Its gate is a pin (CSENSE)
+* that the level above joins to AOUT, so a bench can break the clamp loop there as FB does for
+* the main loop.
+XMR VDD CSENSE WREP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1 uA, same length as MF
 XROFF WREF WREP VSS sky130_fd_pr__res_high_po w=0.35 l=300   $ 300 k, 0.3 V at 1 uA
 XCOFF WREF WREP sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF bypass keeps the offset resistor out of the clamp loop
 

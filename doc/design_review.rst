@@ -84,7 +84,8 @@ Second review
 -------------
 
 A second reading of the plan, again without simulation, raised three more cases. The first two
-are still open and stand in the list of open items. The third is fixed.
+are still open and stand in the list of open items. The second now has its bench, which confirms
+it. The third is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +111,10 @@ are still open and stand in the list of open items. The third is fixed.
        by the resistor pair. It can oscillate while the main loop shows 55 degrees, and pm_rect
        never sees it because MF then conducts.
      - risks the level rows, and the requirement that every feedback loop is shown stable
-     - none yet
-     - open: a bench that breaks the clamp loop with MF off and the input 30 and 200 mV above
-       VREF, and a row on its phase margin at every corner
+     - The replica's gate is now a pin (CSENSE) that the top joins to AOUT, so the pm_clamp bench
+       breaks the clamp loop there. It reads 46.4 degrees at tt (40.9 at ff_hot) with the input
+       30 mV above VREF. Not fixed yet.
+     - pm_clamp bench, project row clamp_phase_margin, open
    * - 13
      - If LOS were registered, a system that stops CLK after READY would leave LOS and the tap
        select frozen, so a lost tone would never raise LOS.

@@ -110,8 +110,21 @@ one of six samples, because the search ended at a code limit. A DC run of the op
 ss_cold. Injecting 1 mV at each gate showed that the folding sinks weigh 2.9 times the input pair
 and the PMOS mirror about 1. Lengthening the sinks to L = 4 (with the cascode bias raised to keep
 them saturated) only brought the sigma to 6.7 mV, so the rest comes from the pair and the mirror
-too. This is not fixed yet. The row stays open, and the next step is degeneration in the sinks
-and the mirror with larger devices, checked against the phase margin and the dead time.
+too. Mismatch runs of single device pairs put the sigma of the gate-source difference at 3.9 mV
+for the pair, about 3 mV for the mirror and 1.3 mV for the sinks. Quadrupling the area of all
+three (pair W = 48, L = 1; mirror W = 20, L = 2; sinks at L = 4 with the cascode bias raised)
+brought the op-amp's sigma to 3.6 mV over the same 12 seeds, but the larger gates cost phase
+margin: the main loop fell to 48 degrees at ff_hot and the clamp loop to 29. That sizing was not
+kept. The row stays open, and the next step is that sizing with the compensation retuned, or
+resistive degeneration of the sinks and the mirror, which costs area but no gate capacitance.
+
+**The clamp loop is short of phase margin.** With MF off the clamp closes its own loop through
+A2's second stage. Broken at the replica's gate, it crosses over at 25 to 35 MHz with 46.4
+degrees at tt, 56.3 at ss_cold and 40.9 at ff_hot for an input 30 mV above VREF. With 200 mV at
+ff_hot the loop gain stays near -37 dB, which means the clamp no longer holds the Miller node
+there. Halving the clamp mirror (XMJ at 4 times XMD) raised the margin at 30 mV to 72 to 85
+degrees, but the clamp then let go at 200 mV at every corner, so that change was not kept. This
+is not fixed yet.
 
 ## Logic flow
 
