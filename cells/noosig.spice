@@ -6,10 +6,10 @@
 + CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CHALF CCAL LOSI READYI FAULTI VDD VSS
 
 * input cells
-XBCK CLK VSS VSS VDD VDD clk_a sky130_fd_sc_hd__buf_2
-XBRS RST_N VSS VSS VDD VDD rst_n_a sky130_fd_sc_hd__buf_1
-XBSR RSIGN VSS VSS VDD VDD rect_sign_a sky130_fd_sc_hd__buf_1
-XBSC CSIGN VSS VSS VDD VDD comp_sign_a sky130_fd_sc_hd__buf_1
+XBCK CLK VSS VSS VDD VDD clk_a sky130_fd_sc_hd__buf_2   $ clock into the logic, drive 2 for a clean edge
+XBRS RST_N VSS VSS VDD VDD rst_n_a sky130_fd_sc_hd__buf_1   $ reset, smallest buffer
+XBSR RSIGN VSS VSS VDD VDD rect_sign_a sky130_fd_sc_hd__buf_1   $ sign into the logic, smallest buffer
+XBSC CSIGN VSS VSS VDD VDD comp_sign_a sky130_fd_sc_hd__buf_1   $ sign into the logic, smallest buffer
 
 * logic; d_cosim takes the first node of a list as the vector's MSB
 Acal_in [comp_sign_a rect_sign_a rst_n_a clk_a] [comp_sign_d rect_sign_d rst_n_d clk_d] noosig_logic_in
@@ -33,25 +33,25 @@ Acal_out
 + input_load=1e-15 t_rise=1n t_fall=1n
 
 * output cells
-XO0 rect_d0_a VSS VSS VDD VDD RCODE0 sky130_fd_sc_hd__buf_1
-XO1 rect_d1_a VSS VSS VDD VDD RCODE1 sky130_fd_sc_hd__buf_1
-XO2 rect_d2_a VSS VSS VDD VDD RCODE2 sky130_fd_sc_hd__buf_1
-XO3 rect_d3_a VSS VSS VDD VDD RCODE3 sky130_fd_sc_hd__buf_1
-XO4 rect_d4_a VSS VSS VDD VDD RCODE4 sky130_fd_sc_hd__buf_1
-XO5 rect_d5_a VSS VSS VDD VDD RCODE5 sky130_fd_sc_hd__buf_1
-XO6 rect_half_a VSS VSS VDD VDD RHALF sky130_fd_sc_hd__buf_1
-XO7 rect_cal_a VSS VSS VDD VDD RCAL sky130_fd_sc_hd__buf_1
-XO8 comp_d0_a VSS VSS VDD VDD CCODE0 sky130_fd_sc_hd__buf_1
-XO9 comp_d1_a VSS VSS VDD VDD CCODE1 sky130_fd_sc_hd__buf_1
-XO10 comp_d2_a VSS VSS VDD VDD CCODE2 sky130_fd_sc_hd__buf_1
-XO11 comp_d3_a VSS VSS VDD VDD CCODE3 sky130_fd_sc_hd__buf_1
-XO12 comp_d4_a VSS VSS VDD VDD CCODE4 sky130_fd_sc_hd__buf_1
-XO13 comp_d5_a VSS VSS VDD VDD CCODE5 sky130_fd_sc_hd__buf_1
-XO14 comp_half_a VSS VSS VDD VDD CHALF sky130_fd_sc_hd__buf_1
-XO15 comp_cal_a VSS VSS VDD VDD CCAL sky130_fd_sc_hd__buf_1
-XO16 los_a VSS VSS VDD VDD LOSI sky130_fd_sc_hd__buf_1
-XO17 ready_a VSS VSS VDD VDD READYI sky130_fd_sc_hd__buf_1
-XO18 cal_fault_a VSS VSS VDD VDD FAULTI sky130_fd_sc_hd__buf_1
+XO0 rect_d0_a VSS VSS VDD VDD RCODE0 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO1 rect_d1_a VSS VSS VDD VDD RCODE1 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO2 rect_d2_a VSS VSS VDD VDD RCODE2 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO3 rect_d3_a VSS VSS VDD VDD RCODE3 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO4 rect_d4_a VSS VSS VDD VDD RCODE4 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO5 rect_d5_a VSS VSS VDD VDD RCODE5 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO6 rect_half_a VSS VSS VDD VDD RHALF sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO7 rect_cal_a VSS VSS VDD VDD RCAL sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO8 comp_d0_a VSS VSS VDD VDD CCODE0 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO9 comp_d1_a VSS VSS VDD VDD CCODE1 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO10 comp_d2_a VSS VSS VDD VDD CCODE2 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO11 comp_d3_a VSS VSS VDD VDD CCODE3 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO12 comp_d4_a VSS VSS VDD VDD CCODE4 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO13 comp_d5_a VSS VSS VDD VDD CCODE5 sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO14 comp_half_a VSS VSS VDD VDD CHALF sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO15 comp_cal_a VSS VSS VDD VDD CCAL sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO16 los_a VSS VSS VDD VDD LOSI sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO17 ready_a VSS VSS VDD VDD READYI sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
+XO18 cal_fault_a VSS VSS VDD VDD FAULTI sky130_fd_sc_hd__buf_1   $ a few gate loads, the smallest buffer is fast enough at 1 MHz
 .ends noosig_logic
 
 * Whole IP

@@ -9,11 +9,11 @@
 
 * The trim and cal pins come straight from kit cells in the logic's interface, so only the
 * complements are made here.
-XIRC RCAL VSS VSS VDD VDD RCN sky130_fd_sc_hd__inv_2
-XICC CCAL VSS VSS VDD VDD CCN sky130_fd_sc_hd__inv_2
+XIRC RCAL VSS VSS VDD VDD RCN sky130_fd_sc_hd__inv_2   $ drives the cal switches of one block
+XICC CCAL VSS VSS VDD VDD CCN sky130_fd_sc_hd__inv_2   $ drives the cal switches of one block
 
 * tap select follows LOS
-XISL LOSI VSS VSS VDD VDD SELN sky130_fd_sc_hd__inv_2
+XISL LOSI VSS VSS VDD VDD SELN sky130_fd_sc_hd__inv_2   $ drives the ladder select gates
 
 * signal path
 XRECT GOUT OUT OUT VREF AOUT AOUT RCAL RCN RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5 RHALF IBR IBRD VDD VSS rectifier
@@ -24,8 +24,8 @@ XCOMP LEVEL THR CSIGN CCAL CCN VTH CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CHA
 * signs back to the logic (CSIGN is the comparator's own kit inverter)
 * A2's output is analog in use, so it reaches a gate only while CAL gates the NAND. That
 * keeps the crowbar current of a half-on inverter out of the supply.
-XNRS AOUT RCAL VSS VSS VDD VDD RSN sky130_fd_sc_hd__nand2_1
-XIRS RSN VSS VSS VDD VDD RSIGN sky130_fd_sc_hd__inv_1
+XNRS AOUT RCAL VSS VSS VDD VDD RSN sky130_fd_sc_hd__nand2_1   $ gated by CAL, so a half-on AOUT draws no current in use
+XIRS RSN VSS VSS VDD VDD RSIGN sky130_fd_sc_hd__inv_1   $ one gate load
 
 * wire loads
 CwOUT OUT VSS 20f      $ rectifier to filter
@@ -49,9 +49,9 @@ XCORE GOUT VREF VTH LEVEL RSIGN CSIGN
 + IBR IBRD IBC IBCD VDD VSS noosig_core
 
 * output drivers
-XBLOS LOSI VSS VSS VDD VDD LOS sky130_fd_sc_hd__buf_2
-XBRDY READYI VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
-XBFLT FAULTI VSS VSS VDD VDD CAL_FAULT sky130_fd_sc_hd__buf_2
+XBLOS LOSI VSS VSS VDD VDD LOS sky130_fd_sc_hd__buf_2   $ output pin, 2 pF and a gate
+XBRDY READYI VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2   $ output pin, 2 pF and a gate
+XBFLT FAULTI VSS VSS VDD VDD CAL_FAULT sky130_fd_sc_hd__buf_2   $ output pin, 2 pF and a gate
 
 * wire loads
 CwGOUT GOUT VSS 20f    $ gain stage to rectifier

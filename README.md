@@ -35,7 +35,45 @@ LEVEL − VREF is 6.366 times the tone's peak amplitude (2/pi times the gain of 
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of the CI run of `signoff run signoff/noosig.toml` on commit b5721cc
+(22 December 2026). Every analog figure comes from the schematic, with estimated wire loads and no
+layout yet. The logic rows come from RTL simulation and from the routed OpenROAD flow. The verdict
+was SIGNOFF OPEN: A2's residual offset missed in one mismatch sample at ss_cold, the clamp loop's
+phase margin is short and has no crossover at ff_hot with 200 mV, and the model is not built yet.
+All three stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| Main function at every corner: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.17568 | dB | ff_hot | -0.17568 | -0.12427 | met on the schematic |
+| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.11781 | dB | ff_hot | -0.11781 | -0.064845 | met on the schematic |
+| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.093511 | dB | ff_hot | -0.093511 | -0.039219 | met on the schematic |
+| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.079187 | dB | ff_hot | -0.079187 | -0.021167 | met on the schematic |
+| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.22977 | dB | ff_hot | -0.22977 | -0.18164 | met on the schematic (stretch) |
+| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | -3.6866 | dB | tt sample 6 | -3.6866 | 0.83461 | missed on the schematic (stretch) |
+| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | 0.088 | dB | ff_hot | 0.028959 | 0.088 | met on the schematic |
+| Deassert over assert amplitude | at least 2, at most 4 | 2.7295 | dB | ff_hot | 2.7295 | 3.016 | met on the schematic |
+| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 105.51 | us | ss_cold | 70.297 | 105.51 | met on the schematic |
+| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 13.239 | us | ss_cold | 8.648 | 13.239 | met on the schematic |
+| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 4.0785 | mV | ss_cold sample 2 | 0.00655 | 4.0785 | missed on the schematic |
+| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.2535 | mV | ff_hot sample 2 | 0.0188 | 0.2535 | met on the schematic |
+| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 13.975 | mV | ss_cold | 13.975 | 17.155 | met on the schematic |
+| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 14.07 | mV | ss_cold | 14.07 | 18.272 | met on the schematic |
+| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 69.068 | deg | ff_hot | 69.068 | 76.436 | met on the schematic |
+| Gain stage op-amp phase margin with its feedback and load | at least 55 | 94.948 | deg | ff_hot | 94.948 | 116.63 | met on the schematic |
+| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 363.43 | uA | tt | 363.43 | 363.43 | met on the schematic |
+| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
+| Self-checking calibration-logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.639 | ns | tt | 0.639 | 0.639 | met |
+| Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
+| Routing and design-rule violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
+| LOS still high after READY with a 5 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.96 | dB | ff_hot | 19.96 | 20.009 | met on the schematic |
+| Loss of the rectified mean at 100 kHz from the dead time at the negative crossing | at most 0.35 | 0.1989 | mV | tt | 0.1579 | 0.1989 | met on the schematic |
+| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 |  | deg |  |  |  | not measured |
+| Mean current into or out of VREF, with the tone and in silence | at most 0.2 | 0.0417 | uA | ff_hot | 0.0355 | 0.0417 | met on the schematic |
 
 ## Ports
 
@@ -57,8 +95,12 @@ RESULTS_TABLE
 
 `make` builds the calibration logic into a Verilator library for ngspice's d_cosim model.
 `make sim` runs the whole chain at the typical corner (calibration, a 10 mV tone, then silence)
-and prints the level error, the trim codes chosen and the LOS checks. `make test` is what CI runs:
-a lint of the RTL and then `signoff run signoff/noosig.toml`.
+and prints the level error, the trim codes chosen and the LOS checks. `make logic-bench` runs the
+self-checking Verilator bench of the calibration logic, `make reset-test` its Icarus reset test,
+and `make flow` takes it through the stock OpenROAD flow for sky130hd and prints its slack at the
+slow and fast corners. `make test` is what CI runs: a lint of the RTL and then
+`signoff run signoff/noosig.toml`, which runs all of the above. It takes about 40 minutes on
+8 cores.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the sky130A PDK under
 `$PDK_ROOT`, and the sign-off command `signoff`, which runs every bench at the corners and
@@ -73,5 +115,7 @@ open items in `signoff/pending`, which CI prints.
 | cells/ | one SPICE subcircuit a block, and the tops `noosig_analog.spice` and `noosig.spice` |
 | rtl/ | the calibration sequencer and its d_cosim wrapper |
 | benches/ | plain ngspice testbenches, one a figure group |
+| tests/ | the logic's testbenches |
+| flow/ | the OpenROAD flow of the calibration logic |
 | signoff/ | the locked limits, the project's configuration and the open items |
 | doc/ | the design review table and the design failures met |

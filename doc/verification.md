@@ -27,6 +27,12 @@ from then on, and LOS and the tap select need no clock, so the analog behaviour 
 running 1 MHz clock through kit cells costs about 50 time steps a microsecond, and the chain benches
 would not finish within signoff's 30-minute limit with it.
 
+## Run time
+
+The CI run on commit b5721cc took 39 minutes on 8 cores, of which the benches took 2353 s. The
+longest single run was the los bench at ff_hot (25 minutes), then the offset bench's ff_hot samples
+(10 to 13 minutes each). The los bench carries `minutes = 45` for that reason.
+
 ## Definitions
 
 | Figure | Definition |
@@ -34,9 +40,10 @@ would not finish within signoff's 30-minute limit with it.
 | level err_Nmv_db | 20 log of the mean of LEVEL - VREF over 10 periods, after at least 350 us at that amplitude, over 6.3662 x Vpk |
 | deassert_db, hysteresis_db | tone amplitude in dB re 6 mV peak where LOS falls on a 1.5 dB/ms rising ramp, and its difference from where LOS rises on the falling ramp. The filter's lag of about 0.06 dB each way is left in. |
 | assert_us, deassert_us | time from the amplitude step to the LOS edge at VDD/2 |
-| rect_mv | A2's residual, (OUT - VREF - (VREF - GOUT)) / 2 with GOUT 5 mV below VREF |
+| rect_mv | A2's residual, (OUT - VREF - (VREF - GOUT)) / 2 with GOUT 5 mV below VREF, read before READY once A2's search is over |
 | comp_mv | THR - LEVEL where CMP first rises on a slow ramp of LEVEL across VTH |
 | rect_range_mv, comp_range_mv | half the offset span from code 0 to code 63, with HALF = 0 |
+| phase_margin_deg (pm_clamp) | the clamp loop broken at CSENSE (Tian), MF off, input 30 and 200 mV above VREF, the worse point |
 | dead_shift_mv | mean of abs(GOUT - VREF) less the mean of OUT - VREF, 100 kHz, the worse of 30 and 200 mV |
 | total_ua | mean current from VDD over 100 us after READY, plus the 10 uA of IBIAS |
 | vref_current_ua | the larger magnitude of the mean current through VREF's 1 kohm source, with the tone and in silence |
