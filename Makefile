@@ -47,7 +47,7 @@ RESET_BENCH := tb_noosig_cal_reset
 build/logic/$(LOGIC_BENCH): rtl/noosig_cal.sv tests/logic/$(LOGIC_BENCH).sv
 	rm -rf build/logic
 	mkdir -p build/logic
-	verilator --binary --timing --timescale 1ns/1ps -j 2 --Mdir build/logic \
+	verilator --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2 --Mdir build/logic \
 		--top-module $(LOGIC_BENCH) -o $(LOGIC_BENCH) $^ \
 		> build/logic/build.log 2>&1 || { cat build/logic/build.log; exit 1; }
 

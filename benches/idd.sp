@@ -1,21 +1,21 @@
 Noosig supply current after calibration, 20 mV tone
-.param nclk=1500
+.param nclk=1200
 .include benches/inc/ip_bench.inc
 
 BTONE tone 0 V = 20m*sin(2*3.14159265359*100k*time)
 
-.tran 100n 1.7m
+.tran 100n 1.4m
 .save v(vdd) v(ready) i(vdd)
 
 .control
 run
 meas tran vsup find v(vdd) at=1m
-meas tran ready_late find v(ready) at=1.6m
+meas tran ready_late find v(ready) at=1.3m
 if ready_late lt vsup/2
-  echo "calibration did not end by 1.6 ms"
+  echo "calibration did not end by 1.3 ms"
 end
 * IBIAS comes from the bench driver supply, so add it back
-meas tran i_vdd avg i(vdd) from=1.6m to=1.7m
+meas tran i_vdd avg i(vdd) from=1.3m to=1.4m
 let total_ua = -i_vdd*1e6 + 10
 print total_ua
 .endc

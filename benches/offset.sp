@@ -1,5 +1,5 @@
 Noosig residual offsets of the rectifier op-amp and the comparator after calibration
-.param nclk=1500
+.param nclk=1200
 .include benches/inc/supplies.inc
 .include cells/noosig_analog.spice
 .include cells/noosig.spice
@@ -20,31 +20,32 @@ XLOGIC clk rst_n rsign csign
 + rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 rhalf rcal
 + ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 chalf ccal losi readyi faulti vdd 0 noosig_logic
 
-* 5 mV below VREF to read A2 once its search is over, then a ramp of 20 mV/ms that carries LEVEL
-* across VTH after READY
-VGS gout_src 0 PWL(0 0 10u 0.395 1.4m 0.395 1.4001m 0.3668 1.5m 0.3668 2.0m 0.3568)
+* 5 mV below VREF to read A2 after READY, then a ramp of 20 mV/ms that carries LEVEL across VTH.
+* A2's read waits 9 filter time constants after its search, because a trial that drives MF
+* charges Cf towards 1 V and LEVEL then lifts OUT through Rf until it has decayed.
+VGS gout_src 0 PWL(0 0 10u 0.395 1.3m 0.395 1.3001m 0.3658 1.35m 0.3658 1.75m 0.3578)
 RGS gout_src gout 2k
 
-.tran 100n 2.0m
+.tran 100n 1.75m
 .save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
 
 .control
 run
 meas tran vsup find v(vdd) at=1m
 let vhalf = vsup/2
-meas tran ready_late find v(readyi) at=1.6m
+meas tran ready_late find v(readyi) at=1.2m
 if ready_late lt vhalf
-  echo "calibration did not end by 1.6 ms"
+  echo "calibration did not end by 1.2 ms"
 end
 
 * A2 in its loop: OUT - VREF = (VREF - GOUT) + 2 Vos
-meas tran o avg v(xcore.out) from=1.3m to=1.4m
-meas tran f avg v(vref) from=1.3m to=1.4m
-meas tran g avg v(gout) from=1.3m to=1.4m
+meas tran o avg v(xcore.out) from=1.2m to=1.3m
+meas tran f avg v(vref) from=1.2m to=1.3m
+meas tran g avg v(gout) from=1.2m to=1.3m
 let rect_mv = abs((o - f) - (f - g))/2*1000
 
 * comparator: Vos = THR - LEVEL where CMP first rises
-meas tran t_trip when v(csign)=vhalf rise=1 from=1.5m
+meas tran t_trip when v(csign)=vhalf rise=1 from=1.35m
 meas tran lev_trip find v(level) at=$&t_trip
 meas tran thr_trip find v(xcore.thr) at=$&t_trip
 let comp_mv = abs(thr_trip - lev_trip)*1000

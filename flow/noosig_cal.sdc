@@ -19,9 +19,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Reset and outputs
-set_input_delay -max [expr {$port_share * $period}] -clock clk [get_ports rst_n]
-set_input_delay -min 0.0 -clock clk [get_ports rst_n]
+# Outputs
 set_output_delay -max [expr {$port_share * $period}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
@@ -34,6 +32,15 @@ set signs [get_ports {rect_sign comp_sign}]
 set_input_delay 0.0 -clock clk $signs
 set_max_delay $sign_budget -ignore_clock_latency -from $signs -to [all_registers]
 set_false_path -hold -from $signs
+
+# rst_n reaches only the reset synchroniser, whose second flop releases the
+# rest of the logic on a clock edge. Its release has no phase relation to clk,
+# so it is bounded like the signs, and the recovery and removal checks that
+# matter are those of the synchronised reset, which STA times as usual.
+set reset [get_ports rst_n]
+set_input_delay 0.0 -clock clk $reset
+set_max_delay $sign_budget -ignore_clock_latency -from $reset -to [all_registers]
+set_false_path -hold -from $reset
 
 # LOS must follow comp_sign with no clock running, so that path gets an
 # absolute bound. OpenSTA subtracts the port's output delay from a max delay,

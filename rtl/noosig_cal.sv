@@ -3,6 +3,8 @@
 // comparator, one bit per trial from the MSB down, with the half cell on during
 // the trials, and clear the trial bit when the block's sign is 1 at its end.
 // A blanking time follows both searches, and then ready rises and LOS is released.
+// RST_N asserts the reset at once, and a two-flop synchroniser releases it on a clock
+// edge, so every flop leaves reset on the same edge.
 
 module noosig_cal (
     input  logic       clk,
@@ -21,8 +23,8 @@ module noosig_cal (
 );
 
     localparam logic [7:0] RectTrialLast = 8'd127;
-    localparam logic [7:0] CompTrialLast = 8'd63;
-    localparam logic [7:0] BlankLast     = 8'd255;
+    localparam logic [7:0] CompTrialLast = 8'd31;
+    localparam logic [7:0] BlankLast     = 8'd127;
     localparam logic [5:0] MidScale      = 6'd32;
 
     typedef enum logic [2:0] {
@@ -39,9 +41,20 @@ module noosig_cal (
     logic [1:0] rect_sync;
     logic [1:0] comp_sync;
 
-    // Sign synchronisers
+    // Reset synchroniser
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Sign synchronisers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             rect_sync <= 2'b00;
             comp_sync <= 2'b00;
         end else begin
@@ -62,8 +75,8 @@ module noosig_cal (
     assign comp_next = (comp_sync[1] ? (comp_code & ~trial_bit) : comp_code) | (trial_bit >> 1);
 
     // Sequencer
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase     <= START;
             timer     <= 8'd0;
             trial_bit <= 6'b100000;

@@ -4,9 +4,9 @@ module tb_noosig_cal;
 
     // Schedule in clock edges after reset release
     localparam int RectTrial  = 128;
-    localparam int CompTrial  = 64;
-    localparam int Blank      = 256;
-    localparam int RectStart  = 1;
+    localparam int CompTrial  = 32;
+    localparam int Blank      = 128;
+    localparam int RectStart  = 3;
     localparam int CompStart  = RectStart + 6 * RectTrial;
     localparam int BlankStart = CompStart + 6 * CompTrial;
     localparam int ReadyEdge  = BlankStart + Blank;
@@ -215,6 +215,10 @@ module tb_noosig_cal;
         clk_run = 1'b1;
     endtask
 
+    // Release of RST_N after the last falling edge of the reset, in ns. The synchroniser must
+    // give the same schedule when the release lands just before or just after a rising edge.
+    real release_delay = 200.0;
+
     // One calibration from reset. A nonzero abort_at returns at that edge with the logic
     // still running, so that the next case resets it in the middle of the sequence.
     task automatic run_case(string name, real rect_mv, real comp_mv, real rect_lsb, real comp_lsb,
@@ -257,7 +261,7 @@ module tb_noosig_cal;
         end else begin
             repeat (3) @(negedge clk);
             check_reset_values("reset held");
-            #200;
+            #(release_delay);
         end
         rst_n = 1'b1;
 
@@ -369,6 +373,13 @@ module tb_noosig_cal;
         run_case("after abort in blanking", 0.4, -5.2, 0.5, 0.5, Settled, Settled, 1'b0, 0);
         run_case("abort at ready", -30.0, 30.0, 0.5, 0.5, Settled, Settled, 1'b1, ReadyEdge);
         run_case("after abort at ready", 2.2, 2.9, 0.55, 0.45, Settled, Settled, 1'b1, 0);
+
+        // release of RST_N 1 ps either side of a rising edge
+        release_delay = 499.999;
+        run_case("release just before an edge", 5.3, -6.1, 0.5, 0.5, Settled, Settled, 1'b0, 0);
+        release_delay = 500.001;
+        run_case("release just after an edge", -5.3, 6.1, 0.5, 0.5, Settled, Settled, 1'b0, 0);
+        release_delay = 200.0;
 
         // fixed-seed random cases
         for (int index = 0; index < 40; index++) begin
