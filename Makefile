@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test clean logic-bench reset-test flow
+.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -30,6 +30,23 @@ build/$(COSIM_TOP).so: $(RTL)
 # whole chain at tt: calibration, level and LOS
 sim: all
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+# Runs outside CI, recorded in doc/verification.md
+
+CROSSINGS := ss_cold_low ff_lowv_hot_low ff_lowv_hot_high ss_hot_high ff_hot_high
+CROSSING_BENCHES := gain pm_gain rect pm_rect pm_clamp a2_offset trim trim_drift offset level
+JOBS ?= 4
+
+# each block's shortest bench at the crossings of the ranges, one sample each
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
+			--out build/signoff/crossings_$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; tail -n 4 build/crossings/$$0_$$1.log'
+
+# the whole chain at 3 mV over 20 mismatch seeds at tt
+level-mismatch: all
+	$(SIGNOFF) sim $(CONFIG) level_mismatch --corner tt --samples 20 --out build/signoff/level_mismatch
 
 # project checks, then the sign-off of every configuration
 lint:
@@ -72,3 +89,8 @@ flow:
 
 clean:
 	rm -rf build spec
+
+# Rectifier core: GDS into build/layout, the plot into doc
+.PHONY: layout
+layout:
+	python3 layout/rectifier.py

@@ -20,12 +20,20 @@ reltol = 1e-3):
 The largest difference is 0.001 dB. On a 200 us stretch of the chain with the clock running the
 looser settings took 37 s against 65 s.
 
-## Clock
+## Clock and calibration
 
-The chain benches stop CLK after 1500 cycles (1.52 ms), about 60 us after READY. The logic is idle
-from then on, and LOS and the tap select need no clock, so the analog behaviour is unchanged. A
-running 1 MHz clock through kit cells costs about 50 time steps a microsecond, and the chain benches
-would not finish within signoff's 30-minute limit with it.
+The calibration takes 1088 cycles of the 1 MHz clock after the reset synchroniser has released
+(two cycles). A2 gets six trials of 128 cycles, the comparator six of 32 and the blanking 128, so
+READY rises at 1.14 ms in every chain bench (RST_N is released at 50 us). The chain benches stop
+CLK after 1200 cycles (1.22 ms), about 80 us after READY. The logic is idle from then on, and LOS
+and the tap select need no clock, so the analog behaviour is unchanged. A running 1 MHz clock
+through kit cells costs about 40 time steps a microsecond.
+
+The comparator's trials were 64 cycles and the blanking 256 in the first landing. The comparator
+settles in a few microseconds, and the 32-cycle trial still leaves it 29 cycles before the
+synchronised sign is taken. The blanking only has to cover LEVEL's decay after A2's last trial,
+which may have charged Cf towards 1 V through MF, and the comparator's search and the blanking
+together now give it 320 us, more than 8 time constants.
 
 ## Run time
 
