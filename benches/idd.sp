@@ -1,21 +1,21 @@
 Noosig supply current after calibration, 20 mV tone
-.param nclk=1200
+.param nclk=820
 .include benches/inc/ip_bench.inc
 
 BTONE tone 0 V = 20m*sin(2*3.14159265359*100k*time)
 
-.tran 100n 1.4m
+.tran 100n 1.02m
 .save v(vdd) v(ready) i(vdd)
 
 .control
 run
 meas tran vsup find v(vdd) at=1m
-meas tran ready_late find v(ready) at=1.3m
+meas tran ready_late find v(ready) at=0.92m
 if ready_late lt vsup/2
-  echo "calibration did not end by 1.3 ms"
+  echo "calibration did not end by 0.92 ms"
 end
 * IBIAS comes from the bench driver supply, so add it back
-meas tran i_vdd avg i(vdd) from=1.3m to=1.4m
+meas tran i_vdd avg i(vdd) from=0.92m to=1.02m
 let total_ua = -i_vdd*1e6 + 10
 print total_ua
 .endc

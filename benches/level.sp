@@ -1,32 +1,32 @@
 Noosig level accuracy after trim at 2, 3, 6, 10 and 20 mV, 100 kHz
-.param nclk=1200
+.param nclk=820
 .include benches/inc/ip_bench.inc
 
 * amplitude steps at zero crossings, each held 450 us: 350 us to settle, then 100 us measured
-BTONE tone 0 V = pwl(time, 0,2m, 1.65m,2m, 1.65m,3m, 2.1m,3m, 2.1m,6m, 2.55m,6m, 2.55m,10m, 3.0m,10m, 3.0m,20m, 3.7m,20m)
+BTONE tone 0 V = pwl(time, 0,2m, 1.27m,2m, 1.27m,3m, 1.72m,3m, 1.72m,6m, 2.17m,6m, 2.17m,10m, 2.62m,10m, 2.62m,20m, 3.32m,20m)
 + * sin(2*3.14159265359*100k*time)
 
-.tran 100n 3.45m
+.tran 100n 3.07m
 .save v(vdd) v(vref) v(level) v(ready)
 
 .control
 run
 meas tran vsup find v(vdd) at=1m
-meas tran ready_late find v(ready) at=1.3m
+meas tran ready_late find v(ready) at=0.92m
 if ready_late lt vsup/2
-  echo "calibration did not end by 1.3 ms"
+  echo "calibration did not end by 0.92 ms"
 end
 
-meas tran l2 avg v(level) from=1.55m to=1.65m
-meas tran r2 avg v(vref) from=1.55m to=1.65m
-meas tran l3 avg v(level) from=2.0m to=2.1m
-meas tran r3 avg v(vref) from=2.0m to=2.1m
-meas tran l6 avg v(level) from=2.45m to=2.55m
-meas tran r6 avg v(vref) from=2.45m to=2.55m
-meas tran l10 avg v(level) from=2.9m to=3.0m
-meas tran r10 avg v(vref) from=2.9m to=3.0m
-meas tran l20 avg v(level) from=3.35m to=3.45m
-meas tran r20 avg v(vref) from=3.35m to=3.45m
+meas tran l2 avg v(level) from=1.17m to=1.27m
+meas tran r2 avg v(vref) from=1.17m to=1.27m
+meas tran l3 avg v(level) from=1.62m to=1.72m
+meas tran r3 avg v(vref) from=1.62m to=1.72m
+meas tran l6 avg v(level) from=2.07m to=2.17m
+meas tran r6 avg v(vref) from=2.07m to=2.17m
+meas tran l10 avg v(level) from=2.52m to=2.62m
+meas tran r10 avg v(vref) from=2.52m to=2.62m
+meas tran l20 avg v(level) from=2.97m to=3.07m
+meas tran r20 avg v(vref) from=2.97m to=3.07m
 
 * error against the ideal 2/pi x 10 x Vpk
 let err_2mv_db = 20*log10((l2 - r2)/(6.3662*2m))

@@ -1,5 +1,5 @@
 Noosig residual offsets of the rectifier op-amp and the comparator after calibration
-.param nclk=1200
+.param nclk=820
 .include benches/inc/supplies.inc
 .include cells/noosig_analog.spice
 .include cells/noosig.spice
@@ -23,29 +23,29 @@ XLOGIC clk rst_n rsign csign
 * 5 mV below VREF to read A2 after READY, then a ramp of 20 mV/ms that carries LEVEL across VTH.
 * A2's read waits 9 filter time constants after its search, because a trial that drives MF
 * charges Cf towards 1 V and LEVEL then lifts OUT through Rf until it has decayed.
-VGS gout_src 0 PWL(0 0 10u 0.395 1.3m 0.395 1.3001m 0.3658 1.35m 0.3658 1.75m 0.3578)
+VGS gout_src 0 PWL(0 0 10u 0.395 0.92m 0.395 0.9201m 0.3658 0.97m 0.3658 1.37m 0.3578)
 RGS gout_src gout 2k
 
-.tran 100n 1.75m
+.tran 100n 1.37m
 .save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
 
 .control
 run
 meas tran vsup find v(vdd) at=1m
 let vhalf = vsup/2
-meas tran ready_late find v(readyi) at=1.2m
+meas tran ready_late find v(readyi) at=0.8m
 if ready_late lt vhalf
-  echo "calibration did not end by 1.2 ms"
+  echo "calibration did not end by 0.8 ms"
 end
 
 * A2 in its loop: OUT - VREF = (VREF - GOUT) + 2 Vos
-meas tran o avg v(xcore.out) from=1.2m to=1.3m
-meas tran f avg v(vref) from=1.2m to=1.3m
-meas tran g avg v(gout) from=1.2m to=1.3m
+meas tran o avg v(xcore.out) from=0.82m to=0.92m
+meas tran f avg v(vref) from=0.82m to=0.92m
+meas tran g avg v(gout) from=0.82m to=0.92m
 let rect_mv = abs((o - f) - (f - g))/2*1000
 
 * comparator: Vos = THR - LEVEL where CMP first rises
-meas tran t_trip when v(csign)=vhalf rise=1 from=1.35m
+meas tran t_trip when v(csign)=vhalf rise=1 from=0.97m
 meas tran lev_trip find v(level) at=$&t_trip
 meas tran thr_trip find v(xcore.thr) at=$&t_trip
 let comp_mv = abs(thr_trip - lev_trip)*1000

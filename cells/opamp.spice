@@ -4,48 +4,57 @@
 
 * bias from the IB pin (10 uA)
 XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ pin diode, keeps IB above 0.6 V at ss_cold for the bias mirror
-XMB1 VBN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.43 as=0.43 pd=3.58 ps=3.58   $ 3.6 uA into the NMOS reference
-XMN0 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98   $ NMOS reference, same density as the sinks
-XMB2 VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.43 as=0.43 pd=3.58 ps=3.58   $ 3.6 uA for the NMOS cascode bias
-XMNC VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long diode puts the folding nodes near 0.25 V
+XMB1 VBN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98   $ 2.4 uA into the sink reference
+XMN0 VBN VBN NBR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.43 as=0.43 pd=3.58 ps=3.58   $ one eighth of a sink, same density
+XRN0 NBR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=83   $ 83 k, eight times the sink resistor
+XMB2 VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.43 as=0.43 pd=3.58 ps=3.58   $ 3 uA for the NMOS cascode bias
+XMNC VCN VCN NCR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ long diode, puts the folding nodes near 0.5 V
+XRNC NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=83   $ repeats the sink resistor drop under the cascode bias
 
 * input pair
-* The 1.2 k source resistors halve the pair's gm spread over corners, so the trim step
-* (2 Iu / gm) stays within 0.46 to 0.53 mV. Both bodies sit on TAIL in one well.
-XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ tail 32 uA, 0.45 V of headroom at ss_cold
-XRS1 TAIL SP VSS sky130_fd_pr__res_high_po w=2.85 l=8.8   $ 1.2 k degeneration, 25 um2 for 0.4 % match
-XRS2 TAIL SN VSS sky130_fd_pr__res_high_po w=2.85 l=8.8   $ matched to XRS1
-XMI1 TRIMN INP SP TAIL sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ moderate inversion at 16 uA, low Vt for a 0.4 V input
-XMI2 TRIMP INN SN TAIL sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ matched to XMI1
+* The trim current enters at the sources (TRIMP, TRIMN), so the input-referred step is
+* 2 Iu Rs and does not depend on the pair's gm. Both bodies sit on TAIL in one well.
+XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 28 uA tail, the DAC adds 3.2 uA, 0.39 V of headroom at ss_cold
+XRS1 TAIL TRIMN VSS sky130_fd_pr__res_high_po w=2.85 l=35   $ 4.1 k, sets the 0.52 mV step with Iu = 50 nA, 100 um2 for 0.2 % match
+XRS2 TAIL TRIMP VSS sky130_fd_pr__res_high_po w=2.85 l=35   $ matched to XRS1
+XMI1 FOLDN INP TRIMN TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 48 um2 for 2 mV of offset sigma, low Vt for a 0.4 V input
+XMI2 FOLDP INN TRIMP TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ matched to XMI1
 
 * folding sinks and NMOS cascodes
-XMN3 TRIMN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 40 uA, 22 uA left for the cascode
-XMN4 TRIMP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matched to XMN3
-XMN5 MILLERN VCN TRIMN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, 0.1 V Vdsat
-XMN6 PXB VCN TRIMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to XMN5
+* Each sink drops 0.25 V on its source resistor, which cuts its weight at the input by three
+* at no cost in gate capacitance. The output sink XMN12 shares the reference.
+XMN3 FOLDN VBN SN3 VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 24 uA, 9 uA left for the cascode, L = 2 for matching
+XMN4 FOLDP VBN SN4 VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matched to XMN3
+XRN3 SN3 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=89   $ 10.4 k, 0.25 V, 256 um2 for 0.13 % match
+XRN4 SN4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=89   $ matched to XRN3
+XMN5 MILLERN VCN FOLDN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode, 0.1 V Vdsat at 9 uA
+XMN6 PXB VCN FOLDP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to XMN5
 
 * PMOS cascode mirror
-* The cascode gates hang 0.15 V below the mirror gate on XRLV. A separate cascode bias
+* The cascode gates hang about 90 mV below the mirror gate on XRLV. A separate cascode bias
 * left the diode-side cascode in triode at ff_hot, where the low-Vt PMOS needs only 0.33 V.
 * XRLV2 repeats the drop in the output branch, which keeps the systematic offset near 0.1 mV.
-XMP7 PB PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ dense, so its Vsg covers both drain-source drops at ff_hot
-XMP8 PA PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ matched to XMP7
+XMP7 PB PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 um2 for matching, L = 2 keeps its pole near 40 MHz at 9 uA
+XMP8 PA PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ matched to XMP7
 XMP9 PX PXB PB VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ wide cascode, 0.1 V Vdsat
 XMP10 MILLER PXB PA VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ matched to XMP9
-XRLV PX PXB VSS sky130_fd_pr__res_high_po w=1.41 l=31.3   $ 7.5 k, 0.15 V at 20 uA, below the cascode Vt at every corner
-XRLV2 MILLER MILLERN VSS sky130_fd_pr__res_high_po w=1.41 l=31.3   $ matched to XRLV, so both NMOS cascodes see the same drain voltage
+XRLV PX PXB VSS sky130_fd_pr__res_high_po w=1.41 l=42.2   $ 10 k, 90 mV at 9 uA, splits the room between mirror and cascode at every crossing
+XRLV2 MILLER MILLERN VSS sky130_fd_pr__res_high_po w=1.41 l=42.2   $ matched to XRLV, so both NMOS cascodes see the same drain voltage
 
 * output stage
-XMP11 OUT MILLER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same density as XMP7, so MILLER rests near PX and the mirror stays balanced
-XMN12 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 32 uA sink
-XCC MILLER CZ sky130_fd_pr__cap_mim_m3_1 w=17 l=17   $ 0.6 pF for 37 MHz GBW
-XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=25   $ 6 k, above 1/gm of XMP11 so the zero is in the left half plane
+XMP11 OUT MILLER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ Vsg close to that of XMP7, so MILLER rests near PX and the mirror stays balanced
+XMN12 OUT VBN SN12 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 32 uA sink, the reference's density
+XRN12 SN12 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=67.2   $ 7.8 k, the reference's drop at 32 uA
+XCC MILLER CZ sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2   $ 0.42 pF, GBW about 35 MHz with the degenerated pair
+XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=51   $ 12 k, puts the zero near 40 MHz for phase lead in the main and clamp loops
 
 * wire loads
 CwMILLER MILLER VSS 5f   $ first-stage output and the clamp tap
 CwOUT OUT VSS 5f         $ output strap
-CwTRIMP TRIMP VSS 5f     $ folding node and the trim input
-CwTRIMN TRIMN VSS 5f     $ folding node and the trim input
+CwFOLDP FOLDP VSS 5f     $ folding node
+CwFOLDN FOLDN VSS 5f     $ folding node
+CwTRIMP TRIMP VSS 3f     $ pair source and the trim input
+CwTRIMN TRIMN VSS 3f     $ pair source and the trim input
 CwPX PX VSS 3f           $ mirror gate line
 CwTAIL TAIL VSS 3f       $ tail node
 .ends opamp

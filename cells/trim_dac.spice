@@ -2,7 +2,7 @@
 
 .subckt trim_dac D0 D1 D2 D3 D4 D5 HALF OUTP OUTN IREF VDD VSS
 
-* Every unit is one 0.42/20 um PMOS at 25 nA, in strong inversion (about 1.5 % current match
+* Every unit is one 0.42/20 um PMOS at 25 to 50 nA, in strong inversion (about 1.5 % current match
 * from 8.4 um2). Units are separate instances because the kit's ss and ff corners scale a
 * multi-finger device differently from its single fingers, which put 10 % of DNL at mid-code.
 

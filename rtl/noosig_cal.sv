@@ -22,7 +22,7 @@ module noosig_cal (
     output logic       cal_fault
 );
 
-    localparam logic [7:0] RectTrialLast = 8'd127;
+    localparam logic [7:0] RectTrialLast = 8'd63;
     localparam logic [7:0] CompTrialLast = 8'd31;
     localparam logic [7:0] BlankLast     = 8'd127;
     localparam logic [5:0] MidScale      = 6'd32;

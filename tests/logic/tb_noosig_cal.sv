@@ -3,7 +3,7 @@
 module tb_noosig_cal;
 
     // Schedule in clock edges after reset release
-    localparam int RectTrial  = 128;
+    localparam int RectTrial  = 64;
     localparam int CompTrial  = 32;
     localparam int Blank      = 128;
     localparam int RectStart  = 3;
