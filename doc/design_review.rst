@@ -122,3 +122,106 @@ it. The third is fixed.
      - LOS is the combinational !(READY and CMP), so it needs no clock after READY. The tap
        select follows LOS.
      - step bench, which stops CLK before the steps (assert_time, deassert_time)
+
+Review of the first landing
+---------------------------
+
+The landed netlists and benches were read as a design review, and a few cases that no CI bench
+covered were simulated at tt on the landed schematic (the whole chain under mismatch at 3 and
+2 mV, and the chain at crossings of the ranges). The table keeps each finding with what was done
+about it and the run or row that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A2's native offset had a sigma of 8.2 mV over 12 seeds, wider than its 14 mV trim range
+       at ss_cold allows, and one of 18 CI samples ended at a code limit (4.08 mV). The pair's
+       source degeneration lowers its Gm and so raises the weight of the sinks and the mirror.
+     - rect_offset missed
+     - A2's folding sinks carry 24 uA on 10.4 kohm source resistors (0.25 V), which cuts their
+       weight at the input by about three, the PMOS mirror is at L = 2, and the pair at W = 48,
+       L = 1. The sigma over 20 seeds at tt fell from 7.1 to 2.7 mV. The compensation was retuned
+       (0.42 pF and 12 kohm).
+     - project row rect_native_sigma (a2_offset bench, sigma of 20 samples at tt, at most
+       3.5 mV), and the locked rect_offset row with 6 samples at every corner
+   * - R2
+     - A1 is a unity follower at DC, so its offset d puts GOUT at VREF + d, and the level reads
+       the mean of abs(x + d). Over 15 seeds at tt A1's offset reached -9.9 to +11.7 mV (sigma
+       5.75 mV), and the level at 3 mV +0.44 dB (at 2 mV +1.11 dB).
+     - level rows under mismatch
+     - A1 was sized rather than trimmed: a pair of W = 128, L = 1, sinks of W = 20, L = 4 on a
+       reference of their own, and a mirror of W = 40, L = 4, with a 34 fF lead. Its output
+       offset sigma is 1.8 mV over 100 seeds at tt (scratch DC runs), and the six CI samples
+       read within -0.17 and +0.11 dB at 3 mV.
+     - project row level_3mv_mismatch (6 samples at tt, each within 0.5 dB, with A1's offset
+       printed beside it), and `make level-mismatch` for 20 seeds outside CI
+   * - R3
+     - The trim is found once at power-up, but the step followed the pair's gm, so a code found
+       at one end of the temperature range left another residual at the other.
+     - level rows in use
+     - The suggested fix holds for A2: its DAC current enters at the pair's sources, where the step
+       is 2 Iu Rs whatever the pair's gm, and a small loop holds VREF across a 400 kohm
+       res_high_po so that Iu follows a resistor of the same kind. A2's drift is at most
+       0.60 mV. The comparator still trims into its mirror, and its own offset moves with
+       temperature at ff (1.21 mV in one sample), so comp_drift stays open.
+     - project rows rect_drift and comp_drift (trim_drift bench: trim at -40 C, read at 85 C,
+       and the reverse, 6 samples at every corner, at most 0.75 mV)
+   * - R4
+     - The clamp loop kept 46.4 degrees at tt and 40.9 at ff_hot, and at ff_hot with 200 mV the
+       clamp let go.
+     - clamp_phase_margin missed
+     - The clamp's sink is 3.5 times its diode, both low-Vt, with a 2 uA dead zone, the offset
+       current is VREF over the reference resistor, and the op-amp's zero resistor is 12 kohm.
+       The loop keeps at least 62.3 degrees at 30 and 200 mV at every corner, and the clamp holds
+       at 200 mV at every corner and crossing.
+     - project row clamp_phase_margin (pm_clamp bench, 30 and 200 mV, every corner)
+   * - R5
+     - A2's self-biased cascodes dropped about 0.19 V on XRLV at ff, 85 C with high resistors,
+       where the low-Vt cascodes run out of room, so the gain falls and the offset at the
+       calibration's decision point differs from the one in use.
+     - rect_offset and the level rows at a crossing
+     - The mirror's current fell with the sinks', and XRLV drops 65 to 124 mV at the crossings,
+       which leaves at least 69 mV of Vsd above Vdsat on the cascodes.
+     - a2_offset, pm_rect, pm_clamp and trim at the crossings of benches/crossings.toml,
+       recorded in doc/verification.md
+   * - R6
+     - No block had been run at the crossings of the ranges.
+     - every row at the crossings
+     - benches/crossings.toml adds five crossings to the lock's corners (ss at -40 C with low
+       passives, ff at 1.62 V and 85 C with low and high passives, ss at 85 C with high passives,
+       ff at 1.98 V and 85 C with high passives), and `make crossings` runs each block's shortest
+       bench there.
+     - doc/verification.md, Crossings
+   * - R7
+     - rect_dead_shift kept the signed worse value and had only a max, so an error that raises
+       OUT passed at any size, and the 500 kHz figure was printed but not judged.
+     - a measurement that could not fail
+     - The row is judged both ways (-0.35 to 0.35 mV). A new row judges the 500 kHz figure
+       (-0.35 to 1.75 mV), since the dead time's loss grows with frequency and the 100 kHz bound
+       of the level budget becomes five times larger there.
+     - project rows rect_dead_shift and rect_dead_shift_500k (rect bench)
+   * - R8
+     - Cin (223 by 223 um) and the four Cf units (69 by 69 um) exceeded the 30 um limit of the
+       kit's MIM device, so they could not be drawn or matched as written.
+     - layout and LVS
+     - Cin is 55 units of 30 by 30 um (100 pF) with a 1 pF estimate for the bottom plates on IN,
+       and Cf is 21 such units (38.2 pF). The input corner is 9.0 kHz at ff_hot and tau 38.3 us
+       at tt.
+     - gain bench (gain_100k) and the level rows
+   * - R9
+     - RST_N was released without regard to CLK, so a release within the reset tree's skew of a
+       clock edge could let the phase and the timer leave reset on different edges. A2's first
+       trial then ends at once, bit 5 is decided blind, and CAL_FAULT does not flag the result.
+     - rect_offset in the field
+     - A two-flop synchroniser asserts the reset at once and releases it on the second clock edge,
+       so every other flop leaves reset on one edge. The sequencer starts three edges after the
+       release. The flow times rst_n like the signs, with a 5 ns bound into the synchroniser.
+     - logic bench (schedule checked from the third edge, and releases 1 ps either side of a
+       rising edge), reset test, flow rows
