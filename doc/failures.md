@@ -58,6 +58,43 @@ degeneration and with a doubled output stage.
 window by up to 0.1 dB, and a step of T/200 biased the result by 0.02 dB. The bench sets Cin's
 top plate with `.ic` and uses a step of T/1000.
 
+**A2's folding sinks and mirror outweighed its pair.** With the pair degenerated for the trim
+step, the sinks and the mirror set most of a 7.1 mV sigma. Sinks on 10.4 kohm source resistors
+(0.25 V), 24 uA in place of 40, a mirror at L = 2 and a pair of W = 48, L = 1 bring it to 2.7 mV
+over 20 seeds, without adding gate capacitance on the fast nodes.
+
+**The trim step followed the pair's gm over temperature.** A code found at one end of the range
+left up to 1.75 mV at the other. The DAC current now enters at the pair's sources, where the step
+is 2 Iu Rs, and Iu comes from a loop that holds VREF across 400 kohm of res_high_po, so the step
+is a resistor ratio. A2's residual after a trim at the other end is at most 0.60 mV.
+
+**The clamp could settle with AOUT at VSS.** With the replica off, WREF rests on the offset drop,
+and a drop near VREF let the operating point hold with AOUT low at 200 mV. The offset current is
+now VREF over the reference resistor (a drop of 0.675 VREF at every corner), XMPO is long, and
+XMD and XMJ are low-Vt so that XMC1 stays saturated at ff_hot.
+
+**The clamp loop was short of phase margin.** XMJ at 3.5 times XMD, a 2 uA dead zone and a 12 kohm
+zero resistor bring it to at least 62 degrees at 30 and 200 mV.
+
+**A1's untrimmed offset reached GOUT.** A1 follows at DC, and its first cut had A2's sizes without
+degeneration. Injecting 1 mV at each gate showed the sinks at 2.31 times the pair's weight and the
+mirror at 0.83, for a sigma of 5.85 mV over 100 seeds. A pair of W = 128, L = 1, sinks of W = 20,
+L = 4 on their own reference and a mirror of W = 40, L = 4 give 1.79 mV.
+
+**The long mirror pushed A1's XMP10 to the edge of triode at ff_hot.** XMP11 at W = 20 now has the
+mirror's Vsg at every corner, which leaves 0.069 V of margin.
+
+**Raising A1's folding nodes starved its NMOS cascodes at ss_cold.** The cascode-bias diode at
+L = 5 put XMN5 into triode. L = 4 leaves 0.068 V on the cascodes and 0.115 V on the sinks.
+
+**The larger A1 pair cost phase margin.** Its gates load the summing node with about 0.35 pF, and
+with the old 20 fF lead the margin fell to 56.7 degrees at ff_hot. A 34 fF lead restores 80.9.
+
+**Mismatch samples move when the netlist changes.** Adding the MIM arrays, which draw their own
+mismatch, changed which draw each transistor gets for a seed. The same A1 read 1.24 and 1.79 mV of
+sigma over seeds 1 to 100 in the two netlists, so offsets are judged over at least 100 seeds and
+against the kit's coefficients.
+
 ## Trim DACs, comparator and ladder
 
 **DAC units lost their headroom at ss_cold.** Standard-Vt steering switches with their body at
@@ -125,6 +162,27 @@ ff_hot the loop gain stays near -37 dB, which means the clamp no longer holds th
 there. Halving the clamp mirror (XMJ at 4 times XMD) raised the margin at 30 mV to 72 to 85
 degrees, but the clamp then let go at 200 mV at every corner, so that change was not kept. This
 is not fixed yet.
+
+**The comparator's offset drifts with temperature at ff.** Without mismatch its residual at
+ff_hot is -0.74 mV after a cold trim and +1.09 mV after a hot one, because at 85 C its pair sits
+only 34 mV from triode. Three attempts are recorded. The first landing's comparator read 1.75 mV
+at tt from a step that drifted by about 26 %. A temperature-shaped DAC reference gave 0.46, 0.63
+and 1.22 mV but moved the step with the resistor corner (a 10.5 mV range at ss_cold_low), so it
+was withdrawn. The present design gives 0.60, 0.65 and 1.21 mV. This is not fixed yet.
+
+## Layout
+
+**TAIL was shorted to CTAIL in the first layout.** The ties of two rings in one row left at the
+same height, so one group's metal 2 ran through the other's via. Each group's tie now leaves at
+its own height.
+
+**LU.3 in the DAC array.** A ring around the edge alone left p-diffusion more than 15 um from an
+n-tap in the middle of a 190 um array. An n-tap strip now crosses the array between every two
+rows of units.
+
+**Smaller DRC faults.** Resistors under 0.84 um apart (rpm.2) got a 1 um gap, contact pitches
+that rounded to 0.165 um gaps were made exact, and overlapping via1s of one net from two rows
+(via.1a) were replaced by a short metal-1 jog.
 
 ## Logic flow
 

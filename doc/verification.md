@@ -22,18 +22,39 @@ looser settings took 37 s against 65 s.
 
 ## Clock and calibration
 
-The calibration takes 1088 cycles of the 1 MHz clock after the reset synchroniser has released
-(two cycles). A2 gets six trials of 128 cycles, the comparator six of 32 and the blanking 128, so
-READY rises at 1.14 ms in every chain bench (RST_N is released at 50 us). The chain benches stop
-CLK after 1200 cycles (1.22 ms), about 80 us after READY. The logic is idle from then on, and LOS
-and the tap select need no clock, so the analog behaviour is unchanged. A running 1 MHz clock
+The calibration takes 704 cycles of the 1 MHz clock after the reset synchroniser has released
+(two cycles). A2 gets six trials of 64 cycles, the comparator six of 32 and the blanking 128, so
+READY rises at about 0.76 ms in every chain bench (RST_N is released at 50 us). The chain benches
+stop CLK after 820 cycles (0.84 ms), about 80 us after READY. The logic is idle from then on, and
+LOS and the tap select need no clock, so the analog behaviour is unchanged. A running 1 MHz clock
 through kit cells costs about 40 time steps a microsecond.
 
-The comparator's trials were 64 cycles and the blanking 256 in the first landing. The comparator
-settles in a few microseconds, and the 32-cycle trial still leaves it 29 cycles before the
-synchronised sign is taken. The blanking only has to cover LEVEL's decay after A2's last trial,
-which may have charged Cf towards 1 V through MF, and the comparator's search and the blanking
-together now give it 320 us, more than 8 time constants.
+A2's trial was 128 cycles in the first landing. A scratch transient of the present A2 in its cal
+state, stepped from 20 mV beyond the decision point to 0.1 mV on the other side, took at most
+41.4 us to cross (tt, high to low; 39.8 us at ss_cold, 34.7 us at ff_hot), and the synchroniser
+adds two cycles, so 64 cycles leave about 20 us. The comparator settles in a few microseconds and
+keeps 29 of its 32 cycles before the synchronised sign is taken. The blanking only has to cover
+LEVEL's decay after A2's last trial, which may have charged Cf towards 1 V through MF, and the
+comparator's search and the blanking together give it 320 us, more than 8 time constants.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the five crossings of
+`benches/crossings.toml`. So far A1's and A2's block benches have been run there, one at a time
+with `signoff sim`, on the schematic without mismatch. The offset, trim_drift and level benches
+have not been run at the crossings yet.
+
+| Crossing | gain at 50 / 100 / 500 kHz (dB) | pm_gain (deg) | pm_rect (deg) | pm_clamp (deg) | A2 step / range (mV) | a2_offset sigma, 20 samples (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold_low | 19.852 / 19.981 / 19.987 | 90.95 | 65.0 | 67.5 | 0.503 / 15.83 | 2.72 |
+| ff_lowv_hot_low | 19.882 / 19.983 / 19.971 | 80.68 | 61.8 | 64.5 | 0.499 / 15.71 | 2.59 |
+| ff_lowv_hot_high | 19.968 / 19.998 / 19.85 | 98.09 | 72.2 | 80.0 | 0.516 / 16.27 | 2.76 |
+| ss_hot_high | 19.967 / 20.004 / 19.895 | 101.13 | 71.1 | 75.4 | 0.526 / 16.57 | 2.74 |
+| ff_hot_high | 19.97 / 20.00 / 19.854 | 98.10 | 72.9 | 76.8 | 0.560 / 17.67 | 2.84 |
+
+The a2_offset sigmas were run just before the last change of XRLV and the clamp. The clamp holds
+at 200 mV at every crossing. The comparator's step reads 0.413 mV at ss_cold_low and 0.627 mV at
+the two ff crossings with high passives, just outside the 0.42 to 0.62 mV of the trim budget.
 
 ## Run time
 
