@@ -42,6 +42,15 @@ was SIGNOFF OPEN: A2's residual offset missed in one mismatch sample at ss_cold,
 phase margin is short and has no crossover at ff_hot with 200 mV, and the model is not built yet.
 All three stand in `signoff/pending`.
 
+The design has changed since that run: A2 and its clamp were redesigned (offset sigma 2.7 mV over
+20 samples, trim injected at the pair's sources from a VREF-referred current), A1 was sized for an
+offset sigma near 1.8 mV, Cin and Cf became arrays of 30 um MIM units, the calibration logic got a
+reset synchroniser and shorter trials (READY at about 0.76 ms), and new rows judge the level under
+mismatch, the trim over temperature, A2's native offset and the dead shift at 500 kHz. Block
+figures of the new design, all on the schematic, are in doc/verification.md and
+doc/design_review.rst. The table below is still that of b5721cc until the next CI run writes it
+anew in spec/table.md.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
@@ -99,8 +108,11 @@ and prints the level error, the trim codes chosen and the LOS checks. `make logi
 self-checking Verilator bench of the calibration logic, `make reset-test` its Icarus reset test,
 and `make flow` takes it through the stock OpenROAD flow for sky130hd and prints its slack at the
 slow and fast corners. `make test` is what CI runs: a lint of the RTL and then
-`signoff run signoff/noosig.toml`, which runs all of the above. It takes about 40 minutes on
-8 cores.
+`signoff run signoff/noosig.toml`, which runs all of the above. It took 39 minutes on 8 cores
+for b5721cc, and the shorter calibration is meant to bring it under 30. `make crossings` runs each
+block's shortest bench at the crossings of `benches/crossings.toml`, and `make level-mismatch` the
+level at 3 mV over 20 mismatch seeds, both outside CI. `make layout` draws the rectifier core into
+build/layout and its plot into doc/rectifier_layout.png.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the sky130A PDK under
 `$PDK_ROOT`, and the sign-off command `signoff`, which runs every bench at the corners and
