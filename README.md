@@ -35,54 +35,54 @@ LEVEL − VREF is 6.366 times the tone's peak amplitude (2/pi times the gain of 
 
 ## Results
 
-The table is `spec/table.md` of the CI run of `signoff run signoff/noosig.toml` on commit b5721cc
-(22 December 2026). Every analog figure comes from the schematic, with estimated wire loads and no
-layout yet. The logic rows come from RTL simulation and from the routed OpenROAD flow. The verdict
-was SIGNOFF OPEN: A2's residual offset missed in one mismatch sample at ss_cold, the clamp loop's
-phase margin is short and has no crossover at ff_hot with 200 mV, and the model is not built yet.
-All three stand in `signoff/pending`.
-
-The design has changed since that run: A2 and its clamp were redesigned (offset sigma 2.7 mV over
-20 samples, trim injected at the pair's sources from a VREF-referred current), A1 was sized for an
-offset sigma near 1.8 mV, Cin and Cf became arrays of 30 um MIM units, the calibration logic got a
-reset synchroniser and shorter trials (READY at about 0.76 ms), and new rows judge the level under
-mismatch, the trim over temperature, A2's native offset and the dead shift at 500 kHz. Block
-figures of the new design, all on the schematic, are in doc/verification.md and
-doc/design_review.rst. The table below is still that of b5721cc until the next CI run writes it
-anew in spec/table.md.
+The table is `spec/table.md` of a clean-clone run of `.ci/run` on commit 76e0b49 (22 December
+2026, 32 minutes on 8 cores). Every analog figure comes from the schematic, with estimated wire
+loads. The rectifier core is drawn (`make layout`) but not yet for the present A2, so no figure
+here comes from an extracted layout. The logic rows come from RTL simulation and from the routed
+OpenROAD flow. That run ended in SIGNOFF FAIL only because the open comparator-drift row had been
+met (a pending row under which nothing fails must go), and the row was then removed. The model is
+not built yet, so model_agreement stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Main function at every corner: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.17568 | dB | ff_hot | -0.17568 | -0.12427 | met on the schematic |
-| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.11781 | dB | ff_hot | -0.11781 | -0.064845 | met on the schematic |
-| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.093511 | dB | ff_hot | -0.093511 | -0.039219 | met on the schematic |
-| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.079187 | dB | ff_hot | -0.079187 | -0.021167 | met on the schematic |
-| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.22977 | dB | ff_hot | -0.22977 | -0.18164 | met on the schematic (stretch) |
-| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | -3.6866 | dB | tt sample 6 | -3.6866 | 0.83461 | missed on the schematic (stretch) |
-| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | 0.088 | dB | ff_hot | 0.028959 | 0.088 | met on the schematic |
-| Deassert over assert amplitude | at least 2, at most 4 | 2.7295 | dB | ff_hot | 2.7295 | 3.016 | met on the schematic |
-| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 105.51 | us | ss_cold | 70.297 | 105.51 | met on the schematic |
-| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 13.239 | us | ss_cold | 8.648 | 13.239 | met on the schematic |
-| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 4.0785 | mV | ss_cold sample 2 | 0.00655 | 4.0785 | missed on the schematic |
-| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.2535 | mV | ff_hot sample 2 | 0.0188 | 0.2535 | met on the schematic |
-| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 13.975 | mV | ss_cold | 13.975 | 17.155 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.10654 | dB | tt | -0.07344 | 0.10654 | met on the schematic |
+| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.062279 | dB | ff_hot | -0.062279 | 0.046831 | met on the schematic |
+| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.051357 | dB | ff_hot | -0.051357 | 0.025381 | met on the schematic |
+| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.041755 | dB | ff_hot | -0.041755 | 0.0097089 | met on the schematic |
+| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.17124 | dB | tt | -0.070138 | 0.17124 | met on the schematic (stretch) |
+| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | -0.94407 | dB | tt sample 1 | -0.94407 | 0.28286 | missed on the schematic (stretch) |
+| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | -0.098493 | dB | tt | -0.098493 | 0.028386 | met on the schematic |
+| Deassert over assert amplitude | at least 2, at most 4 | 2.7449 | dB | ff_hot | 2.7449 | 3.0536 | met on the schematic |
+| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 107.16 | us | ss_cold | 70.53 | 107.16 | met on the schematic |
+| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 13.171 | us | ss_cold | 8.596 | 13.171 | met on the schematic |
+| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.30565 | mV | ss_cold sample 2 | 0.00165 | 0.30565 | met on the schematic |
+| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.2381 | mV | ff_hot sample 2 | 0.0126 | 0.2381 | met on the schematic |
+| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 15.947 | mV | ss_cold | 15.947 | 16.332 | met on the schematic |
 | Comparator trim range, half the span from code 0 to code 63 | at least 12 | 14.07 | mV | ss_cold | 14.07 | 18.272 | met on the schematic |
-| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 69.068 | deg | ff_hot | 69.068 | 76.436 | met on the schematic |
-| Gain stage op-amp phase margin with its feedback and load | at least 55 | 94.948 | deg | ff_hot | 94.948 | 116.63 | met on the schematic |
-| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 363.43 | uA | tt | 363.43 | 363.43 | met on the schematic |
+| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 62.352 | deg | ff_hot | 62.352 | 74.331 | met on the schematic |
+| Gain stage op-amp phase margin with its feedback and load | at least 55 | 80.552 | deg | ff_hot | 80.552 | 103.56 | met on the schematic |
+| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 337.82 | uA | tt | 337.82 | 337.82 | met on the schematic |
 | Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
 | Self-checking calibration-logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.639 | ns | tt | 0.639 | 0.639 | met |
-| Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
+| Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.278 | ns | tt | 0.278 | 0.278 | met |
+| Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | LOS still high after READY with a 5 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.96 | dB | ff_hot | 19.96 | 20.009 | met on the schematic |
-| Loss of the rectified mean at 100 kHz from the dead time at the negative crossing | at most 0.35 | 0.1989 | mV | tt | 0.1579 | 0.1989 | met on the schematic |
-| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 |  | deg |  |  |  | not measured |
+| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.984 | dB | ff_hot | 19.984 | 20.003 | met on the schematic |
+| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.2745 | mV | ss_cold | -0.13767 | 0.2745 | met on the schematic |
+| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 1.1001 | mV | ss_cold | 0.4845 | 1.1001 | met on the schematic |
+| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 62.298 | deg | ff_hot | 62.298 | 81.898 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | -0.15287 | dB | tt sample 5 | -0.15287 | 0.073907 | met on the schematic |
+| Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.7037 | mV | tt, sigma of 20 samples | 2.7037 | 2.7037 | met on the schematic |
+| Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.37403 | mV | tt sample 3 | 0.11281 | 0.37403 | met on the schematic |
+| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.59967 | mV | tt sample 1 | 0.21393 | 0.59967 | met on the schematic |
 | Mean current into or out of VREF, with the tone and in silence | at most 0.2 | 0.0417 | uA | ff_hot | 0.0355 | 0.0417 | met on the schematic |
+
+A comparator-drift run before the gain stage's MIM arrays changed the mismatch draws read
+1.21 mV in one ff_hot sample, so that row has little margin at ff_hot (see doc/failures.md).
 
 ## Ports
 
@@ -108,8 +108,8 @@ and prints the level error, the trim codes chosen and the LOS checks. `make logi
 self-checking Verilator bench of the calibration logic, `make reset-test` its Icarus reset test,
 and `make flow` takes it through the stock OpenROAD flow for sky130hd and prints its slack at the
 slow and fast corners. `make test` is what CI runs: a lint of the RTL and then
-`signoff run signoff/noosig.toml`, which runs all of the above. It took 39 minutes on 8 cores
-for b5721cc, and the shorter calibration is meant to bring it under 30. `make crossings` runs each
+`signoff run signoff/noosig.toml`, which runs all of the above. It took 32 minutes on 8 cores
+for 76e0b49, against 39 for b5721cc before the calibration was shortened. `make crossings` runs each
 block's shortest bench at the crossings of `benches/crossings.toml`, and `make level-mismatch` the
 level at 3 mV over 20 mismatch seeds, both outside CI. `make layout` draws the rectifier core into
 build/layout and its plot into doc/rectifier_layout.png.

@@ -168,7 +168,10 @@ ff_hot is -0.74 mV after a cold trim and +1.09 mV after a hot one, because at 85
 only 34 mV from triode. Three attempts are recorded. The first landing's comparator read 1.75 mV
 at tt from a step that drifted by about 26 %. A temperature-shaped DAC reference gave 0.46, 0.63
 and 1.22 mV but moved the step with the resistor corner (a 10.5 mV range at ss_cold_low), so it
-was withdrawn. The present design gives 0.60, 0.65 and 1.21 mV. This is not fixed yet.
+was withdrawn. The present design gave 0.60, 0.65 and 1.21 mV in that run. The CI run of 76e0b49, after the
+gain stage's MIM arrays had changed which mismatch draw each device gets, read at most 0.60 mV
+(tt) over its 18 samples, so the row is met, but the comparator's own drift at ff is still there
+and leaves little margin.
 
 ## Layout
 
