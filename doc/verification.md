@@ -58,9 +58,10 @@ the two ff crossings with high passives, just outside the 0.42 to 0.62 mV of the
 
 ## Run time
 
-The CI run on commit b5721cc took 39 minutes on 8 cores, of which the benches took 2353 s. The
-longest single run was the los bench at ff_hot (25 minutes), then the offset bench's ff_hot samples
-(10 to 13 minutes each). The los bench carries `minutes = 45` for that reason.
+A clean-clone run of `.ci/run` on commit 76e0b49 took 32 minutes on 8 cores (242 CPU minutes), of
+which the benches took 1865 s. Before the calibration was shortened, the run of b5721cc took 39
+minutes, with the los bench at ff_hot alone taking 25. The los bench still carries
+`minutes = 45` and comes first in the configuration.
 
 ## Definitions
 
