@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch
+.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch layout
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -90,7 +90,6 @@ flow:
 clean:
 	rm -rf build spec
 
-# Rectifier core: GDS into build/layout, the plot into doc
-.PHONY: layout
+# Rectifier core: GDS into build/layout, the plot into doc (phony, since layout/ is a folder)
 layout:
 	python3 layout/rectifier.py
