@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch layout
+.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch layout cases datasheet
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -47,6 +47,15 @@ crossings: all
 # the whole chain at 3 mV over 20 mismatch seeds at tt
 level-mismatch: all
 	$(SIGNOFF) sim $(CONFIG) level_mismatch --corner tt --samples 20 --out build/signoff/level_mismatch
+
+# cases outside the specification's rows, for the datasheet
+cases: all
+	$(SIGNOFF) sim benches/cases.toml overload --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/case_overload
+	$(SIGNOFF) sim benches/cases.toml no_clock --corner tt --samples 0 --out build/signoff/case_no_clock
+
+# datasheet plots from the last `make test` and the model's parameters of that run
+datasheet:
+	python3 doc/plots.py
 
 # project checks, then the sign-off of every configuration
 lint:

@@ -41,7 +41,8 @@ foreach v 30m 200m
   alterparam vpos=$v
   reset
   op
-  let imf = @m.xdut.xmf.msky130_fd_pr__nfet_01v8_lvt[id]*1e9
+  * MF's leakage lifts OUT above GOUT through the resistor pair, about 100 k, with FB on OUT
+  let imf = (v(out) - v(gout))/100k*1e9
   set imfs = $&imf
   alter vz ac=1
   alter iz ac=0

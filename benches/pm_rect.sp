@@ -41,7 +41,8 @@ foreach v 4m 5m 10m 20m 50m 100m 200m 240m
   alterparam vofs=$v
   reset
   op
-  let imf = @m.xdut.xmf.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+  * the follower's whole current returns through VZ, and its device name is lost in extraction
+  let imf = -i(vz)*1e6
   set imfs = $&imf
   alter vz ac=1
   alter iz ac=0

@@ -6,7 +6,7 @@ Noosig LOS timing: 20 mV to 2 mV and back at 100 kHz, clock stopped after READY
 BTONE tone 0 V = (20m - 18m*(time >= 1.12m)*(time < 1.42m))*sin(2*3.14159265359*100k*time)
 
 .tran 100n 1.57m
-.save v(vdd) v(los) v(ready)
+.save v(vdd) v(los) v(ready) v(level) v(vref)
 
 .control
 run
@@ -25,5 +25,9 @@ meas tran t_deassert when v(los)=vhalf fall=1 from=1.42m
 let assert_us = (t_assert - 1.12m)*1e6
 let deassert_us = (t_deassert - 1.42m)*1e6
 print assert_us deassert_us
+
+* waveform for the datasheet's step plot, on the 100 ns grid of .tran
+linearize v(level) v(vref) v(los)
+wrdata step_wave.txt v(level)-v(vref) v(los)
 .endc
 .end
