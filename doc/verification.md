@@ -40,9 +40,8 @@ comparator's search and the blanking together give it 320 us, more than 8 time c
 ## Crossings
 
 `make crossings` runs each block's shortest bench at the five crossings of
-`benches/crossings.toml`. So far A1's and A2's block benches have been run there, one at a time
-with `signoff sim`, on the schematic without mismatch. The offset, trim_drift and level benches
-have not been run at the crossings yet.
+`benches/crossings.toml`, on the schematic without mismatch. A1's and A2's block benches ran
+there first, one at a time with `signoff sim`:
 
 | Crossing | gain at 50 / 100 / 500 kHz (dB) | pm_gain (deg) | pm_rect (deg) | pm_clamp (deg) | A2 step / range (mV) | a2_offset sigma, 20 samples (mV) |
 |---|---|---|---|---|---|---|
@@ -55,6 +54,30 @@ have not been run at the crossings yet.
 The a2_offset sigmas were run just before the last change of XRLV and the clamp. The clamp holds
 at 200 mV at every crossing. The comparator's step reads 0.413 mV at ss_cold_low and 0.627 mV at
 the two ff crossings with high passives, just outside the 0.42 to 0.62 mV of the trim budget.
+
+The level, offset and trim_drift benches ran at the crossings on a clean clone of commit 80e6f6e
+(`make crossings CROSSING_BENCHES="level offset trim_drift" JOBS=2`), schematic with estimated
+wire loads, one nominal run each:
+
+| Crossing | level error at 2 / 3 / 6 / 10 / 20 mV (dB) | residual rect / comp (mV) | drift rect / comp (mV) |
+|---|---|---|---|
+| ss_cold_low | +0.085 / +0.046 / +0.008 / -0.007 / -0.018 | 0.273 / 0.142 | 0.241 / 0.157 |
+| ff_lowv_hot_low | -0.091 / -0.087 / -0.068 / -0.055 / -0.045 | 0.189 / 0.120 | 0.208 / 0.696 |
+| ff_lowv_hot_high | -0.013 / -0.041 / -0.046 / -0.038 / -0.029 | 0.167 / 0.021 | 0.203 / 0.642 |
+| ss_hot_high | +0.222 / +0.129 / +0.048 / +0.024 / +0.007 | 0.247 / 0.081 | 0.247 / 0.177 |
+| ff_hot_high | +0.024 / -0.017 / -0.036 / -0.031 / -0.026 | 0.134 / 0.168 | 0.208 / 0.790 |
+
+Every level and residual holds its row's limit. The comparator's drift at ff_hot_high, 0.790 mV,
+misses the 0.75 mV of comp_drift, and the two ff crossings at 1.62 V come close. The drift of the
+comparator at ff and 85 C is the weak point (doc/failures.md), and the miss is listed in
+`signoff/pending` until it is mended.
+
+## Level under mismatch
+
+`make level-mismatch` ran the level bench at 3 mV over 20 mismatch seeds at tt on a clean clone of
+80e6f6e (schematic). The error ranged from -0.153 to +0.125 dB (sigma 0.092 dB), and A1's output
+offset from -2.84 to +2.07 mV (sigma 1.63 mV). Every seed lies inside 0.5 dB. The first landing's
+15 seeds, before A1 was resized, spread from -0.18 to +0.44 dB with A1's offset at 5.75 mV sigma.
 
 ## Run time
 
