@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch layout cases datasheet
+.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch layout model-test cases datasheet
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -62,7 +62,8 @@ lint:
 	verilator --lint-only -Wall --top-module noosig_cal rtl/noosig_cal.sv
 	verilator --lint-only -Wall --top-module $(COSIM_TOP) $(RTL)
 
-test: all lint
+test: all lint model-test layout
+	$(SIGNOFF) run signoff/rectifier.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # Logic benches, each printing one figure
@@ -102,3 +103,7 @@ clean:
 # Rectifier core: GDS into build/layout, the plot into doc (phony, since layout/ is a folder)
 layout:
 	python3 layout/rectifier.py
+
+# Model and level-extraction tests
+model-test:
+	python3 -m pytest -q tests

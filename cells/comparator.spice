@@ -24,13 +24,13 @@ XM1 MO INPI S1 TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.5
 XM2 MD INN S2 TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ matches XM1
 
 * mirror load, trim current enters here
-XM3 MD MD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ low Vgs keeps the pair saturated at ff_hot, L=4 for matching
-XM4 MO MD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ matches XM3
+XM3 MD MD VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ W/L 12 holds Vgs low enough that the pair keeps 110 mV above triode at ff, 85 C, L=4 for matching
+XM4 MO MD VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ matches XM3
 XDAC D0 D1 D2 D3 D4 D5 HALF MD MO IBD VDD VSS trim_dac
 
 * second stage
-XM51 OUT2 MO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ two mirror units at twice the branch current, no systematic offset
-XM52 OUT2 MO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ second unit
+XM51 OUT2 MO VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ two mirror units at twice the branch current, no systematic offset, sized with XM3
+XM52 OUT2 MO VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ second unit, same size as XM51
 
 * output buffer
 XI1 OUT2 VSS VSS VDD VDD OUT3 sky130_fd_sc_hd__inv_1   $ smallest load on OUT2
@@ -39,9 +39,11 @@ XI2 OUT3 VSS VSS VDD VDD CMP sky130_fd_sc_hd__inv_2    $ drives the logic input 
 * wire loads
 CwINPI INPI VSS 10f   $ switches to the pair gate
 CwTAIL TAIL VSS 10f   $ tail, resistors and well
-CwMD MD VSS 25f       $ mirror gates and the DAC OUTP run
-CwMO MO VSS 25f       $ second-stage gates and the DAC OUTN run
+CwMD MD VSS 45f       $ mirror gates, the DAC OUTP run and the DAC's switch drains
+CwMO MO VSS 45f       $ second-stage gates, the DAC OUTN run and the DAC's switch drains
 CwOUT2 OUT2 VSS 5f    $ short hop to the inverter
 CwIB IB VSS 10f       $ mirror gate line
 CwCMP CMP VSS 15f     $ route to the logic
+CwIBD IBD VSS 60f     $ DAC reference gate line along 85 units
+* the DAC's source nets S0 to S5 and SH (2 to 10 fF) went with the drawn DAC cell
 .ends comparator

@@ -1,0 +1,1 @@
+"""Behavioural model of the Noosig chain and its command bench."""
