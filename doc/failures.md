@@ -173,6 +173,18 @@ gain stage's MIM arrays had changed which mismatch draw each device gets, read a
 (tt) over its 18 samples, so the row is met, but the comparator's own drift at ff is still there
 and leaves little margin.
 
+**The comparator's drift missed at the ff, 1.98 V, 85 C crossing with high passives.** The
+crossing run of 80e6f6e read 0.790 mV without mismatch (0.70 and 0.64 mV at the two 1.62 V ff
+crossings). With the codes held, the mid-code offset moved from -0.13 mV at -40 C to -1.10 mV at
+85 C while the step stayed near 0.5 mV, so it was systematic offset and not the step. At 85 C the
+pair sat 36 mV from triode, its output resistance fell, and the first stage's gain dropped from
+about 37 to 7. The second stage needs about 7.6 mV between MO and MD at the trip, and at a gain
+of 7 that is 1 mV at the input. The mirror XM3/XM4 (and the second-stage units) went from 16 to
+48 um at L = 4, which lowers its Vgs and gives the pair 112 mV of room at 85 C. The crossing now
+reads 0.141 mV and every crossing lies under 0.19 mV. The cost is three times the gate capacitance
+on MD and MO, which delays the trip by 1 to 2 us on the trim bench's ramp, and the row's worst
+mismatch sample went from 0.60 to 0.71 mV (ss_cold sample 4, one code further from mid-scale).
+
 ## Layout
 
 **TAIL was shorted to CTAIL in the first layout.** The ties of two rings in one row left at the
@@ -186,6 +198,19 @@ rows of units.
 **Smaller DRC faults.** Resistors under 0.84 um apart (rpm.2) got a 1 um gap, contact pitches
 that rounded to 0.165 um gaps were made exact, and overlapping via1s of one net from two rows
 (via.1a) were replaced by a short metal-1 jog.
+
+**Device probes and the extracted netlist.** pm_rect, pm_clamp and the DAC reference bench read
+device currents (@m.xdut.xmf...[id]), and extraction renumbers the devices, so these benches
+failed on the extracted rectifier with "no such device". pm_rect now reads the follower's
+current as the current through its loop-break source, pm_clamp the leakage from OUT - GOUT across
+the resistor pair, and dac_ref the reference loop from V(VX).
+
+**The estimated wire loads were 5 to 40 times too low on A2's inner nets.** The extracted core
+carries 110 fF on MILLER (estimate 5), 166 fF on TAIL (3), about 50 fF on each folding node (5) and
+120 fF on each trim node (23), and rect_phase_margin fell from 66.0 to 45.6 deg at ff_hot on the
+first drawing. Moving the lead and compensation capacitors into the resistor row, ordering the
+resistor terminals so that the loop's nets stay local, and giving A2's nets the nearest spines
+brought it to 47.5 deg.
 
 ## Logic flow
 

@@ -68,9 +68,23 @@ wire loads, one nominal run each:
 | ff_hot_high | +0.024 / -0.017 / -0.036 / -0.031 / -0.026 | 0.134 / 0.168 | 0.208 / 0.790 |
 
 Every level and residual holds its row's limit. The comparator's drift at ff_hot_high, 0.790 mV,
-misses the 0.75 mV of comp_drift, and the two ff crossings at 1.62 V come close. The drift of the
-comparator at ff and 85 C is the weak point (doc/failures.md), and the miss is listed in
-`signoff/pending` until it is mended.
+missed the 0.75 mV of comp_drift, and the two ff crossings at 1.62 V came close. Its mirror was
+then widened (doc/failures.md), and trim_drift and trim ran again at the five crossings
+(schematic, nominal):
+
+| Crossing | comp drift (mV) | comp step (mV) | comp range (mV) |
+|---|---|---|---|
+| ss_cold_low | 0.164 | 0.404 | 12.86 |
+| ff_lowv_hot_low | 0.147 | 0.553 | 17.46 |
+| ff_lowv_hot_high | 0.166 | 0.599 | 18.88 |
+| ss_hot_high | 0.183 | 0.548 | 17.36 |
+| ff_hot_high | 0.141 | 0.594 | 18.89 |
+
+The rectifier's figures did not move. The comparator's step at ss_cold_low, 0.404 mV, lies just
+under the 0.42 mV of the trim budget, while its range still holds comp_trim_range's 12 mV. Longer
+source resistors lift it there but push ff_hot_high over 0.62 mV, because res_high_po's
+resistance rises with temperature, so no single length fits both ends. The level, offset and
+LOS benches were not rerun at the crossings after this change, nor on the extracted rectifier.
 
 ## Level under mismatch
 
