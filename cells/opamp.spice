@@ -45,16 +45,6 @@ XRLV2 MILLER MILLERN VSS sky130_fd_pr__res_high_po w=1.41 l=42.2   $ matched to 
 XMP11 OUT MILLER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ Vsg close to that of XMP7, so MILLER rests near PX and the mirror stays balanced
 XMN12 OUT VBN SN12 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 32 uA sink, the reference's density
 XRN12 SN12 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=67.2   $ 7.8 k, the reference's drop at 32 uA
-XCC MILLER CZ sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2   $ 0.42 pF, GBW about 35 MHz with the degenerated pair
-XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=51   $ 12 k, puts the zero near 40 MHz for phase lead in the main and clamp loops
-
-* wire loads
-CwMILLER MILLER VSS 5f   $ first-stage output and the clamp tap
-CwOUT OUT VSS 5f         $ output strap
-CwFOLDP FOLDP VSS 5f     $ folding node
-CwFOLDN FOLDN VSS 5f     $ folding node
-CwTRIMP TRIMP VSS 3f     $ pair source and the trim input
-CwTRIMN TRIMN VSS 3f     $ pair source and the trim input
-CwPX PX VSS 3f           $ mirror gate line
-CwTAIL TAIL VSS 3f       $ tail node
+XCC MILLER CZ sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.53 pF, up from 0.42 pF for the drawn wiring's poles at the cascode and folding nodes
+XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=1.41 l=85   $ 20 k, a lower zero for lead in both loops, larger RZ makes the clamp loop ring at ss_cold
 .ends opamp

@@ -66,15 +66,4 @@ XMC2 VSS VREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 XMD GATE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low-Vt diode above the dead zone, keeps GATE low so XMC1 stays saturated at ff_hot
 XMJ MILLER GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 3.5x XMD, sinks up to 35 uA against the 24 uA the first stage can push
 XS3 GATE CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ minimum switch, only has to hold GATE down
-
-* wire loads
-CwMID MID VSS 10f      $ resistor midpoint
-CwINN INN VSS 5f       $ switch to the op-amp input
-CwAOUT AOUT VSS 15f    $ op-amp output to the follower, replica and pin
-CwOUT OUT VSS 10f      $ follower source to the pin
-CwGATE GATE VSS 3f     $ dead-zone node
-CwWREF WREF VSS 3f     $ clamp input
-CwWREP WREP VSS 3f     $ replica source
-CwIDAC IDAC VSS 10f    $ reference to the DAC
-CwVX VX VSS 5f         $ reference resistor top
 .ends rectifier

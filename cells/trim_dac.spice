@@ -128,16 +128,4 @@ XSN5 OUTN D5 S5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32
 XMHU00 SH IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ one 25 nA unit
 XSPH OUTN HALF_N SH VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same density as bit 0
 XSNH VSS HALF SH VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ dump keeps the source running when HALF = 0
-
-* wire loads
-CwIREF IREF VSS 60f   $ gate line along 85 units
-CwOUTP OUTP VSS 20f   $ switch drains and the run to the first stage
-CwOUTN OUTN VSS 20f   $ same as OUTP
-CwS0 S0 VSS 2f    $ bit 0 source net
-CwS1 S1 VSS 2f    $ bit 1 source net
-CwS2 S2 VSS 3f    $ bit 2 source net
-CwS3 S3 VSS 4f    $ bit 3 source net
-CwS4 S4 VSS 6f    $ bit 4 source net
-CwS5 S5 VSS 10f    $ bit 5 source net
-CwSH SH VSS 2f    $ half cell source net
 .ends trim_dac

@@ -27,46 +27,65 @@ SIZES = {
     "XS1": ("nfet_01v8", 1, 0.15, 1),
     "XS2": ("nfet_01v8", 1, 0.15, 1),
     "XS3": ("nfet_01v8", 0.5, 0.15, 1),
+    # DAC reference loop
+    "XMVB": ("pfet_01v8_lvt", 1, 2, 1),
+    "XMVT": ("pfet_01v8_lvt", 2, 2, 1),
+    "XMV1": ("pfet_01v8_lvt", 1, 4, 1),
+    "XMV2": ("pfet_01v8_lvt", 1, 4, 1),
+    "XMV3": ("nfet_01v8", 0.42, 4, 1),
+    "XMV4": ("nfet_01v8", 0.42, 4, 1),
+    "XCV": ("cap_mim_m3_1", 10, 10, 1),
+    "XMV5": ("nfet_01v8_lvt", 40, 0.5, 8),
+    "XRREF": ("res_high_po", 0.35, 400, 4),
+    "XMV6": ("pfet_01v8_lvt", 2, 4, 1),
+    "XMV7": ("pfet_01v8_lvt", 2, 4, 1),
+    "XMV8": ("nfet_01v8", 2, 4, 1),
+    "XMV9": ("nfet_01v8", 2, 4, 1),
     # follower and clamp
     "XMF": ("nfet_01v8_lvt", 4, 0.5, 1),
     "XMPT": ("pfet_01v8_lvt", 6, 1, 1),
-    "XMPO": ("pfet_01v8_lvt", 0.5, 1, 1),
+    "XMPO": ("pfet_01v8_lvt", 2, 4, 1),
     "XMPN": ("pfet_01v8_lvt", 1, 1, 1),
     "XMNR": ("nfet_01v8", 4, 1, 1),
     "XMNS1": ("nfet_01v8", 4, 1, 1),
-    "XMNS2": ("nfet_01v8", 2, 1, 1),
+    "XMNS2": ("nfet_01v8", 4, 1, 1),
     "XMR": ("nfet_01v8_lvt", 20, 0.5, 4),
-    "XROFF": ("res_high_po", 0.35, 300, 3),
+    "XROFF": ("res_high_po", 0.35, 270, 4),
     "XCOFF": ("cap_mim_m3_1", 10, 10, 1),
     "XMC1": ("pfet_01v8_lvt", 4, 0.5, 2),
     "XMC2": ("pfet_01v8_lvt", 4, 0.5, 2),
-    "XMD": ("nfet_01v8", 1, 0.5, 1),
-    "XMJ": ("nfet_01v8", 8, 0.5, 2),
+    "XMD": ("nfet_01v8_lvt", 2, 0.5, 1),
+    "XMJ": ("nfet_01v8_lvt", 7, 0.5, 2),
     # A2
     "XA2.XMB0": ("pfet_01v8_lvt", 5, 1, 1),
-    "XA2.XMB1": ("pfet_01v8_lvt", 1.5, 1, 1),
-    "XA2.XMN0": ("nfet_01v8", 1.2, 1, 1),
+    "XA2.XMB1": ("pfet_01v8_lvt", 1.2, 1, 1),
+    "XA2.XMN0": ("nfet_01v8", 1.5, 2, 1),
+    "XA2.XRN0": ("res_high_po", 0.35, 83, 1),
     "XA2.XMB2": ("pfet_01v8_lvt", 1.5, 1, 1),
-    "XA2.XMNC": ("nfet_01v8", 0.42, 3, 1),
-    "XA2.XMT": ("pfet_01v8_lvt", 16, 1, 4),
-    "XA2.XRS1": ("res_high_po", 2.85, 8.8, 1),
-    "XA2.XRS2": ("res_high_po", 2.85, 8.8, 1),
-    "XA2.XMI1": ("pfet_01v8_lvt", 24, 0.5, 4),
-    "XA2.XMI2": ("pfet_01v8_lvt", 24, 0.5, 4),
-    "XA2.XMN3": ("nfet_01v8", 12, 1, 2),
-    "XA2.XMN4": ("nfet_01v8", 12, 1, 2),
+    "XA2.XMNC": ("nfet_01v8", 0.5, 2, 1),
+    "XA2.XRNC": ("res_high_po", 0.35, 83, 1),
+    "XA2.XMT": ("pfet_01v8_lvt", 14, 1, 4),
+    "XA2.XRS1": ("res_high_po", 2.85, 35, 2),
+    "XA2.XRS2": ("res_high_po", 2.85, 35, 2),
+    "XA2.XMI1": ("pfet_01v8_lvt", 48, 1, 8),
+    "XA2.XMI2": ("pfet_01v8_lvt", 48, 1, 8),
+    "XA2.XMN3": ("nfet_01v8", 12, 2, 2),
+    "XA2.XMN4": ("nfet_01v8", 12, 2, 2),
+    "XA2.XRN3": ("res_high_po", 2.85, 89, 1),
+    "XA2.XRN4": ("res_high_po", 2.85, 89, 1),
     "XA2.XMN5": ("nfet_01v8", 8, 0.5, 2),
     "XA2.XMN6": ("nfet_01v8", 8, 0.5, 2),
-    "XA2.XMP7": ("pfet_01v8_lvt", 10, 1, 2),
-    "XA2.XMP8": ("pfet_01v8_lvt", 10, 1, 2),
+    "XA2.XMP7": ("pfet_01v8_lvt", 10, 2, 2),
+    "XA2.XMP8": ("pfet_01v8_lvt", 10, 2, 2),
     "XA2.XMP9": ("pfet_01v8_lvt", 48, 0.5, 8),
     "XA2.XMP10": ("pfet_01v8_lvt", 48, 0.5, 8),
-    "XA2.XRLV": ("res_high_po", 1.41, 31.3, 1),
-    "XA2.XRLV2": ("res_high_po", 1.41, 31.3, 1),
+    "XA2.XRLV": ("res_high_po", 1.41, 42.2, 2),
+    "XA2.XRLV2": ("res_high_po", 1.41, 42.2, 2),
     "XA2.XMP11": ("pfet_01v8_lvt", 16, 1, 4),
-    "XA2.XMN12": ("nfet_01v8", 10, 1, 2),
-    "XA2.XCC": ("cap_mim_m3_1", 17, 17, 1),
-    "XA2.XRZ": ("res_high_po", 1.41, 25, 1),
+    "XA2.XMN12": ("nfet_01v8", 16, 2, 4),
+    "XA2.XRN12": ("res_high_po", 2.85, 67.2, 1),
+    "XA2.XCC": ("cap_mim_m3_1", 16, 16, 1),  # 0.53 pF for the drawn loop
+    "XA2.XRZ": ("res_high_po", 1.41, 85, 2),  # 20 k, lead for the drawn loop
     # trim DAC: current units and steering switches
     "UNIT": ("pfet_01v8", 0.42, 20, 1),
     "XDAC.XSP0": ("pfet_01v8_lvt", 0.5, 0.5, 1),
@@ -88,23 +107,36 @@ SIZES = {
 # Terminals: MOS drain, gate, source; resistor top, bottom; capacitor top plate, bottom plate.
 # Series segments of one resistor alternate their ends so that each joint stays in one channel.
 NETS = {
-    "XRA1": ("RA", "GOUT"),
-    "XRA2": ("RA", "MID"),
-    "XRB1": ("RB", "MID"),
-    "XRB2": ("RB", "FB"),
+    "XRA1": ("GOUT", "RA"),
+    "XRA2": ("MID", "RA"),
+    "XRB1": ("MID", "RB"),
+    "XRB2": ("FB", "RB"),
     "XCL": ("MID", "FB"),
     "XS1": ("MID", "CAL_N", "INN"),
     "XS2": ("INN", "CAL", "VREF"),
     "XS3": ("GATE", "CAL", "VSS"),
+    "XMVB": ("IBD", "IBD", "VDD"),
+    "XMVT": ("VTAIL", "IBD", "VDD"),
+    "XMV1": ("VMD", "VREF", "VTAIL"),
+    "XMV2": ("VG", "VX", "VTAIL"),
+    "XMV3": ("VMD", "VMD", "VSS"),
+    "XMV4": ("VG", "VMD", "VSS"),
+    "XCV": ("VG", "VSS"),
+    "XMV5": ("VPD", "VG", "VX"),
+    "XRREF": [("VX", "RREF1"), ("RREF2", "RREF1"), ("RREF2", "RREF3"), ("VSS", "RREF3")],
+    "XMV6": ("VPD", "VPD", "VDD"),
+    "XMV7": ("VND", "VPD", "VDD"),
+    "XMV8": ("VND", "VND", "VSS"),
+    "XMV9": ("IDAC", "VND", "VSS"),
     "XMF": ("VDD", "AOUT", "OUT"),
     "XMPT": ("CTAIL", "IB", "VDD"),
-    "XMPO": ("WREF", "IB", "VDD"),
+    "XMPO": ("WREF", "VPD", "VDD"),
     "XMPN": ("CBN", "IB", "VDD"),
     "XMNR": ("CBN", "CBN", "VSS"),
     "XMNS1": ("WREP", "CBN", "VSS"),
     "XMNS2": ("GATE", "CBN", "VSS"),
     "XMR": ("VDD", "CSENSE", "WREP"),
-    "XROFF": [("WREF", "ROFF1"), ("ROFF2", "ROFF1"), ("ROFF2", "WREP")],
+    "XROFF": [("WREF", "ROFF1"), ("ROFF2", "ROFF1"), ("ROFF2", "ROFF3"), ("WREP", "ROFF3")],
     "XCOFF": ("WREF", "WREP"),
     "XMC1": ("GATE", "WREF", "CTAIL"),
     "XMC2": ("VSS", "VREF", "CTAIL"),
@@ -112,28 +144,33 @@ NETS = {
     "XMJ": ("MILLER", "GATE", "VSS"),
     "XA2.XMB0": ("IB", "IB", "VDD"),
     "XA2.XMB1": ("VBN", "IB", "VDD"),
-    "XA2.XMN0": ("VBN", "VBN", "VSS"),
+    "XA2.XMN0": ("VBN", "VBN", "NBR"),
+    "XA2.XRN0": ("NBR", "VSS"),
     "XA2.XMB2": ("VCN", "IB", "VDD"),
-    "XA2.XMNC": ("VCN", "VCN", "VSS"),
+    "XA2.XMNC": ("VCN", "VCN", "NCR"),
+    "XA2.XRNC": ("NCR", "VSS"),
     "XA2.XMT": ("TAIL", "IB", "VDD"),
-    "XA2.XRS1": ("TAIL", "SP"),
-    "XA2.XRS2": ("TAIL", "SN"),
-    "XA2.XMI1": ("TRIMN", "VREF", "SP"),
-    "XA2.XMI2": ("TRIMP", "INN", "SN"),
-    "XA2.XMN3": ("TRIMN", "VBN", "VSS"),
-    "XA2.XMN4": ("TRIMP", "VBN", "VSS"),
-    "XA2.XMN5": ("MILLERN", "VCN", "TRIMN"),
-    "XA2.XMN6": ("PXB", "VCN", "TRIMP"),
+    "XA2.XRS1": [("TAIL", "RS1"), ("TRIMN", "RS1")],
+    "XA2.XRS2": [("TAIL", "RS2"), ("TRIMP", "RS2")],
+    "XA2.XMI1": ("FOLDN", "VREF", "TRIMN"),
+    "XA2.XMI2": ("FOLDP", "INN", "TRIMP"),
+    "XA2.XMN3": ("FOLDN", "VBN", "SN3"),
+    "XA2.XMN4": ("FOLDP", "VBN", "SN4"),
+    "XA2.XRN3": ("SN3", "VSS"),
+    "XA2.XRN4": ("SN4", "VSS"),
+    "XA2.XMN5": ("MILLERN", "VCN", "FOLDN"),
+    "XA2.XMN6": ("PXB", "VCN", "FOLDP"),
     "XA2.XMP7": ("PB", "PX", "VDD"),
     "XA2.XMP8": ("PA", "PX", "VDD"),
     "XA2.XMP9": ("PX", "PXB", "PB"),
     "XA2.XMP10": ("MILLER", "PXB", "PA"),
-    "XA2.XRLV": ("PX", "PXB"),
-    "XA2.XRLV2": ("MILLER", "MILLERN"),
+    "XA2.XRLV": [("PX", "RLV"), ("PXB", "RLV")],
+    "XA2.XRLV2": [("MILLER", "RLV2"), ("MILLERN", "RLV2")],
     "XA2.XMP11": ("AOUT", "MILLER", "VDD"),
-    "XA2.XMN12": ("AOUT", "VBN", "VSS"),
+    "XA2.XMN12": ("AOUT", "VBN", "SN12"),
+    "XA2.XRN12": ("SN12", "VSS"),
     "XA2.XCC": ("MILLER", "CZ"),
-    "XA2.XRZ": ("CZ", "AOUT"),
+    "XA2.XRZ": [("CZ", "RZ"), ("AOUT", "RZ")],
     "XDAC.XSP0": ("TRIMP", "D0_N", "S0"),
     "XDAC.XSN0": ("TRIMN", "D0", "S0"),
     "XDAC.XSP1": ("TRIMP", "D1_N", "S1"),
@@ -152,8 +189,8 @@ NETS = {
 
 PORTS = ("GOUT OUT FB VREF AOUT CSENSE CAL CAL_N D0 D1 D2 D3 D4 D5 HALF IB IBD VDD VSS").split()
 
-# DAC units by drain net: 20 for the reference diode, then the binary bits and the half cell
-DAC_UNITS = [("IBD", 20), ("S5", 32), ("S4", 16), ("S3", 8), ("S2", 4), ("S1", 2)]
+# DAC units by drain net: 20 for the reference diode on IDAC, then the binary bits and the half cell
+DAC_UNITS = [("IDAC", 20), ("S5", 32), ("S4", 16), ("S3", 8), ("S2", 4), ("S1", 2)]
 DAC_SINGLES = ("S0", "SH")
 DAC_COLUMNS = 7
 DAC_ROWS = 12
@@ -166,6 +203,10 @@ LAYERS = {
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "m3label": (70, 5),
 }
+
+# nets of A2's loop, whose spines go nearest the rows
+NEAR = ("MID", "INN", "FB", "FOLDP", "FOLDN", "MILLERN", "PXB", "PX", "AOUT", "OUT",
+        "TRIMP", "TRIMN", "TAIL", "MILLER", "CZ")
 
 TRACK_PITCH = 0.7
 CHANNEL_MARGIN = 0.9
@@ -299,7 +340,7 @@ class Layout:
                             (pads[0].center().x, pads[0].bottom, "down", pads[0].width())]
         elif key.startswith("cap"):
             plates = sorted(shapes("m4"), key=lambda b: -b.area())
-            info["pins"] = [(p.center().x, p.bottom, "down", p.width()) for p in plates[:2]]
+            info["pins"] = [(p.center().x, p.top, "up", p.width()) for p in plates[:2]]
         else:
             diff = shapes("diff")[0]
             metal = shapes("m1")
@@ -370,42 +411,52 @@ def dac_array():
     return rows
 
 
+def matched(first, second, pattern, net):
+    """Two matched devices interleaved, with a dummy of the first at each end."""
+    return [dummy(first, net)] + interleave(first, second, pattern) + [dummy(first, net)]
+
+
+def resistor_pair(first, second, net="VSS"):
+    return [dummy(first, net), (first, 0), (second, 0), dummy(first, net)]
+
+
 def floorplan():
+    # The inverting node, the folding nodes and the output sit at the left ends of their rows,
+    # next to their spines, to keep their wiring capacitance out of A2's loop.
     pair = [dummy("XRA1", "VSS"), ("XRA1", 0), ("XRB1", 0), ("XRB2", 0), ("XRA2", 0), dummy("XRA1", "VSS")]
-    resistors = pair + fingers("XROFF") + [("XA2.XRLV", 0), ("XA2.XRLV2", 0), ("XA2.XRS1", 0),
-                                           ("XA2.XRS2", 0), ("XA2.XRZ", 0)]
-    nmos = (fingers("XS1") + fingers("XS2") + fingers("XS3") + fingers("XMD")
-            + fingers("XMNS2") + fingers("XMNR") + fingers("XMNS1") + fingers("XMJ")
+    resistors = (pair + [("XCL", 0)] + matched("XA2.XRLV", "XA2.XRLV2", "ABBA", "VSS")
+                 + fingers("XA2.XRZ") + [("XA2.XCC", 0)]
+                 + matched("XA2.XRS1", "XA2.XRS2", "ABBA", "VSS") + resistor_pair("XA2.XRN3", "XA2.XRN4")
+                 + fingers("XA2.XRN12") + fingers("XA2.XRN0") + fingers("XA2.XRNC")
+                 + fingers("XROFF") + [("XCOFF", 0)] + fingers("XRREF") + [("XCV", 0)])
+    nmos = (fingers("XS1") + fingers("XS2")
+            + matched("XA2.XMN3", "XA2.XMN4", "ABBA", "VSS")
+            + matched("XA2.XMN5", "XA2.XMN6", "ABBA", "VSS") + fingers("XA2.XMN12")
+            + fingers("XS3") + fingers("XMD") + fingers("XMNS2") + fingers("XMNR") + fingers("XMNS1")
+            + fingers("XMJ") + fingers("XA2.XMN0") + fingers("XA2.XMNC")
             + ["GAP"] + fingers("XMF") + fingers("XMR") + ["GAP"]
-            + fingers("XA2.XMN0") + fingers("XA2.XMNC")
-            + [dummy("XA2.XMN3", "VSS")] + interleave("XA2.XMN3", "XA2.XMN4", "ABBA")
-            + [dummy("XA2.XMN3", "VSS")]
-            + [dummy("XA2.XMN5", "VSS")] + interleave("XA2.XMN5", "XA2.XMN6", "ABBA")
-            + [dummy("XA2.XMN5", "VSS")] + fingers("XA2.XMN12"))
-    pmos = (fingers("XA2.XMB0") + fingers("XA2.XMB1") + fingers("XA2.XMB2") + fingers("XA2.XMT")
-            + fingers("XMPT") + fingers("XMPO") + fingers("XMPN")
-            + [dummy("XA2.XMP7", "VDD")] + interleave("XA2.XMP7", "XA2.XMP8", "ABBA")
-            + [dummy("XA2.XMP7", "VDD")]
-            + [dummy("XA2.XMP9", "VDD")] + interleave("XA2.XMP9", "XA2.XMP10", "ABBAABBAABBAABBA")
-            + [dummy("XA2.XMP9", "VDD")] + fingers("XA2.XMP11"))
+            + matched("XMV3", "XMV4", "AB", "VSS") + matched("XMV8", "XMV9", "AB", "VSS") + fingers("XMV5"))
+    pmos = (matched("XA2.XMP7", "XA2.XMP8", "ABBA", "VDD")
+            + matched("XA2.XMP9", "XA2.XMP10", "ABBAABBAABBAABBA", "VDD") + fingers("XA2.XMP11")
+            + fingers("XA2.XMB0") + fingers("XA2.XMB1") + fingers("XA2.XMB2") + fingers("XA2.XMT")
+            + fingers("XMPT") + fingers("XMPN") + fingers("XMVB") + fingers("XMVT")
+            + [dummy("XMV6", "VDD")] + fingers("XMV6") + fingers("XMV7") + fingers("XMPO") + [dummy("XMV6", "VDD")])
     switches = []
     for bit in "012345H":
         switches += fingers(f"XDAC.XSP{bit}") + fingers(f"XDAC.XSN{bit}")
-    pair_in = ([dummy("XA2.XMI1", "TAIL")] + interleave("XA2.XMI1", "XA2.XMI2", "ABBAABBA")
-               + [dummy("XA2.XMI1", "TAIL")])
-    clamp = [dummy("XMC1", "CTAIL")] + interleave("XMC1", "XMC2", "ABBA") + [dummy("XMC1", "CTAIL")]
     rows = [
         {"groups": [{"ring": ("p", "VSS"), "devices": resistors}]},
         {"groups": [{"ring": ("p", "VSS"), "devices": nmos}]},
         {"groups": [{"ring": ("n", "VDD"), "devices": pmos}, {"ring": ("n", "VDD"), "devices": switches}]},
-        {"groups": [{"ring": ("n", "TAIL"), "devices": pair_in}, {"ring": ("n", "CTAIL"), "devices": clamp}]},
+        {"groups": [{"ring": ("n", "TAIL"), "devices": matched("XA2.XMI1", "XA2.XMI2", "ABBAABBAABBAABBA", "TAIL")},
+                    {"ring": ("n", "CTAIL"), "devices": matched("XMC1", "XMC2", "ABBA", "CTAIL")},
+                    {"ring": ("n", "VTAIL"), "devices": matched("XMV1", "XMV2", "AB", "VTAIL")}]},
     ]
     dac = dac_array()
     dac[0]["below"] = 3.0
     dac[-1]["above"] = 3.0
     rows += dac
     rows.append({"inverters": INVERTERS, "below": 1.0})
-    rows.append({"groups": [{"ring": None, "devices": [("XA2.XCC", 0), "GAP", ("XCOFF", 0), "GAP", ("XCL", 0)]}]})
     return rows
 
 
@@ -500,7 +551,7 @@ def draw_row(out, row, number, std_cells, files):
             if item[0] == "DUMMY":
                 nets = (item[2],) * len(info["pins"])
             elif item[0] == "UNIT":
-                nets = (item[1], "IBD", "VDD")
+                nets = (item[1], "IDAC", "VDD")
             else:
                 nets = nets_of(*item)
             cx = x + info["width"] / 2
@@ -601,15 +652,15 @@ def build():
 def wire(out, pins, taps, channels):
     """Join every terminal to its net's metal-2 track in the channel beside its row.
 
-    Drains, sources and resistor tops rise into the channel above a row, gates and the
-    other ends fall into the one below. Nets that reach several channels, the ports and the
-    ties meet on metal-3 spines left of the rows, where the ports are labelled.
+    Drains, sources, resistor tops and capacitor plates rise into the channel above a row,
+    gates and resistor bottoms fall into the one below. Nets that reach several channels, the
+    ports and the ties meet on metal-3 spines left of the rows, where the ports are labelled.
     """
     used = {}
     for number, tracks in enumerate(channels):
         for net in tracks:
             used.setdefault(net, set()).add(number)
-    spined = sorted(n for n in used if len(used[n]) > 1 or n in PORTS)
+    spined = sorted((n for n in used if len(used[n]) > 1 or n in PORTS), key=lambda n: (n not in NEAR, n))
     spined += sorted({t[0] for t in taps} - set(spined))
     spine_x = {}
     x = ROW_X0 - 3.0
@@ -637,7 +688,7 @@ def wire(out, pins, taps, channels):
         near = [vx for vx in vias.get((number, net), []) if abs(vx - px) < 0.6]
         if layer == "m1" and near:
             # a via of the same net is too close for a second one, so the stub joins it
-            jog = db.DBox(min(px, near[0]) - 0.13, ty - 0.13, max(px, near[0]) + 0.13, ty + 0.13)
+            jog = db.DBox(min(px, near[0]) - 0.16, ty - 0.16, max(px, near[0]) + 0.16, ty + 0.16)
             for other_net, other_layer, other in drawn:
                 if other_layer == "m1" and other_net != net and jog.enlarged(0.14, 0.14).overlaps(other):
                     sys.exit(f"a jog of {net} touches {other_net} near {px:.2f}, {ty:.2f}")

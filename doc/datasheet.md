@@ -93,6 +93,33 @@ set VTH = 0.4 + 0.0382 = 0.4382 V. LOS then asserts when the tone falls below 4.
 specification's threshold of 6 mV is the one that the benches run. VTH drives a 1 Mohm ladder,
 so its source must carry about 40 nA.
 
+## Cases outside the specification
+
+These ran with `make cases` (benches/cases/) on commit 80e6f6e, on the schematic with estimated
+wire loads, before the rectifier was drawn and before the comparator's mirror was widened. No row
+judges them.
+
+**Overload.** A 10 mV tone steps to 200 mV peak for 300 us and back. GOUT then swings rail to rail
+(1.54 to 1.64 V peak to peak) and LEVEL − VREF reaches about 530 mV. LOS stays low throughout.
+
+| Corner | LEVEL − VREF at 200 mV (mV) | recovery to within 0.5 dB (us) | level after, against before (dB) |
+|---|---|---|---|
+| tt | 531.3 | 244 | +0.004 |
+| ss_cold | 533.3 | 285 | +0.018 |
+| ff_hot | 523.1 | 199 | +0.000 |
+
+The recovery is the filter's decay from 530 mV to 1.06 times the 10 mV level, about six time
+constants. The input capacitor keeps no lasting shift.
+
+**Silence.** With no tone LEVEL − VREF settles to 0.57 mV at tt (0.58 at ss_cold, 0.69 at ff_hot),
+the rectified residual offset and MF's leakage. LOS asserts 39 us after a 10 mV tone stops (46 us
+at ss_cold, 30 us at ff_hot).
+
+**Missing clock.** With no CLK edge after RST_N is released, the sequencer never leaves reset:
+READY stays low, LOS stays high and CAL_FAULT stays low (tt). The DACs sit at mid-scale, and
+LEVEL still follows the tone untrimmed (63.85 mV for a 10 mV tone, 0.02 dB from ideal in this
+nominal run without mismatch). The system must treat READY low as "no valid LOS".
+
 RESULTS
 
 ## Layout

@@ -210,7 +210,16 @@ carries 110 fF on MILLER (estimate 5), 166 fF on TAIL (3), about 50 fF on each f
 120 fF on each trim node (23), and rect_phase_margin fell from 66.0 to 45.6 deg at ff_hot on the
 first drawing. Moving the lead and compensation capacitors into the resistor row, ordering the
 resistor terminals so that the loop's nets stay local, and giving A2's nets the nearest spines
-brought it to 47.5 deg.
+brought it to 47.5 deg. Removing the extracted capacitance one net group at a time showed the
+cost spread over many nets (PX and PXB 4.8 deg, INN and MID 3.1, the folding nodes 2.7, TAIL 2.1),
+with no single wire to shorten, and the clamp loop had fallen to 39.7 deg at ff_hot as well. A2's
+compensation was retuned instead: XCC from 0.42 to 0.53 pF (16 by 16 um) and XRZ from 12 to 20 k.
+On the extracted core this gives 77.5 / 84.6 / 68.0 deg for the main loop and 69.1 / 72.5 / 60.5
+deg for the clamp (tt / ss_cold / ff_hot, nominal). A zero resistor of 24 k with the old capacitor
+left the clamp at 53.8 deg at ff_hot, and above about 20 k the clamp loop, crossing near 60 MHz
+with the clamp fully on, loses its margin at ss_cold (2 deg at 30 k). The larger capacitor slows
+A2, so the dead shift at ss_cold rose to 0.330 mV against 0.35 mV, which is now the tightest
+figure of the rectifier.
 
 ## Logic flow
 
