@@ -11,14 +11,15 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import chain, predict  # noqa: E402
 
-VALUES = os.path.join(ROOT, "spec", "values.csv")
 RUNS = os.environ.get("SIGNOFF_RUNS", os.path.join(ROOT, "build", "signoff", "noosig", "spec"))
+VALUES = os.path.join(RUNS, "values.csv")
 DOC = os.path.join(ROOT, "doc")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LEVEL_GAIN = 20 / math.pi
@@ -72,6 +73,7 @@ def level_vs_amplitude(figures):
     bottom.set_ylabel("level error (dB)")
     bottom.set_xlabel("tone amplitude, peak (mV), 100 kHz")
     bottom.set_xticks(amplitudes, [str(mv) for mv in amplitudes])
+    bottom.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     bottom.grid(True, which="both", alpha=0.3)
     top.set_title("Level after trim (transistor chain)")
     save(fig, "level_vs_amplitude.png")

@@ -35,54 +35,69 @@ LEVEL − VREF is 6.366 times the tone's peak amplitude (2/pi times the gain of 
 
 ## Results
 
-The table is `spec/table.md` of a clean-clone run of `.ci/run` on commit 76e0b49 (22 December
-2026, 32 minutes on 8 cores). Every analog figure comes from the schematic, with estimated wire
-loads. The rectifier core is drawn (`make layout`) but not yet for the present A2, so no figure
-here comes from an extracted layout. The logic rows come from RTL simulation and from the routed
-OpenROAD flow. That run ended in SIGNOFF FAIL only because the open comparator-drift row had been
-met (a pending row under which nothing fails must go), and the row was then removed. The model is
-not built yet, so model_agreement stands in `signoff/pending`.
+The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit 92863c9
+(22 December 2026, 51 minutes on 8 cores). The rectifier core is drawn, passes DRC (Magic and the
+kit's KLayout deck) and LVS, and every bench that holds the rectifier simulates its extracted
+netlist (capacitance only). The other blocks are schematics with estimated wire loads. The sign-off
+command labels a row "on the schematic" whenever any block in its bench is a schematic, so every
+analog row below reads so, although the rectifier in it is extracted. The model_agreement row
+compares the model with that mixed netlist. The logic rows come from RTL simulation and the routed
+OpenROAD flow.
+
+That run ended in SIGNOFF FAIL. Two comparator rows missed (comp_offset at ff_hot sample 4 and
+comp_drift at tt sample 5), and one planted fault could not be applied because the comparator's
+mirror had been resized under its context. Both rows now stand in `signoff/pending`, and the
+fault's patch was rebased and checked with `signoff run --only faults` on the same clone. The
+whole run was not repeated, so the expected verdict, SIGNOFF OPEN, is not shown by a run.
+
+Drawn rectifier (`signoff/rectifier.toml`), extracted layout:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.3288 | mV | ss_cold | 0.1313 | 0.3288 | met |
+
+Whole chain (`signoff/noosig.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Main function at every corner: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.10654 | dB | tt | -0.07344 | 0.10654 | met on the schematic |
-| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.062279 | dB | ff_hot | -0.062279 | 0.046831 | met on the schematic |
-| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.051357 | dB | ff_hot | -0.051357 | 0.025381 | met on the schematic |
-| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.041755 | dB | ff_hot | -0.041755 | 0.0097089 | met on the schematic |
-| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.17124 | dB | tt | -0.070138 | 0.17124 | met on the schematic (stretch) |
-| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | -0.94407 | dB | tt sample 1 | -0.94407 | 0.28286 | missed on the schematic (stretch) |
-| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | -0.098493 | dB | tt | -0.098493 | 0.028386 | met on the schematic |
-| Deassert over assert amplitude | at least 2, at most 4 | 2.7449 | dB | ff_hot | 2.7449 | 3.0536 | met on the schematic |
-| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 107.16 | us | ss_cold | 70.53 | 107.16 | met on the schematic |
-| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 13.171 | us | ss_cold | 8.596 | 13.171 | met on the schematic |
-| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.30565 | mV | ss_cold sample 2 | 0.00165 | 0.30565 | met on the schematic |
-| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.2381 | mV | ff_hot sample 2 | 0.0126 | 0.2381 | met on the schematic |
-| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 15.947 | mV | ss_cold | 15.947 | 16.332 | met on the schematic |
-| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 14.07 | mV | ss_cold | 14.07 | 18.272 | met on the schematic |
-| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 62.352 | deg | ff_hot | 62.352 | 74.331 | met on the schematic |
-| Gain stage op-amp phase margin with its feedback and load | at least 55 | 80.552 | deg | ff_hot | 80.552 | 103.56 | met on the schematic |
-| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 337.82 | uA | tt | 337.82 | 337.82 | met on the schematic |
-| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
+| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.1517 | dB | ff_hot | 0.037802 | 0.1517 | met on the schematic |
+| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.049183 | dB | ff_hot | 0.013156 | 0.049183 | met on the schematic |
+| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.020128 | dB | tt | 0.0055512 | 0.020128 | met on the schematic |
+| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.0086681 | dB | ff_hot | -0.0086681 | 0.0067919 | met on the schematic |
+| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.27026 | dB | ff_hot | 0.065786 | 0.27026 | met on the schematic (stretch) |
+| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | 1.1862 | dB | tt sample 5 | -1.0708 | 1.1862 | missed on the schematic (stretch) |
+| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | -0.060672 | dB | ff_hot | -0.060672 | -0.008055 | met on the schematic |
+| Deassert over assert amplitude | at least 2, at most 4 | 3.1296 | dB | ss_cold | 2.9717 | 3.1296 | met on the schematic |
+| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 108 | us | ss_cold | 73.655 | 108 | met on the schematic |
+| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 13.901 | us | ss_cold | 9.067 | 13.901 | met on the schematic |
+| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.3036 | mV | ss_cold sample 3 | 0.00285 | 0.3036 | met on the schematic |
+| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 5.4316 | mV | ff_hot sample 4 | 0.0463 | 5.4316 | missed on the schematic |
+| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 16.38 | mV | ss_cold | 16.38 | 16.806 | met on the schematic |
+| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 14.085 | mV | ss_cold | 14.085 | 17.445 | met on the schematic |
+| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 68.042 | deg | ff_hot | 68.042 | 84.622 | met on the schematic |
+| Gain stage op-amp phase margin with its feedback and load | at least 55 | 80.337 | deg | ff_hot | 80.337 | 103.49 | met on the schematic |
+| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 336.98 | uA | tt | 336.98 | 336.98 | met on the schematic |
+| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.070111 | dB | ff_hot | -0.070111 | 0.0023985 | met on the schematic |
 | Self-checking calibration-logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.278 | ns | tt | 0.278 | 0.278 | met |
 | Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | LOS still high after READY with a 5 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.984 | dB | ff_hot | 19.984 | 20.003 | met on the schematic |
-| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.2745 | mV | ss_cold | -0.13767 | 0.2745 | met on the schematic |
-| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 1.1001 | mV | ss_cold | 0.4845 | 1.1001 | met on the schematic |
-| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 62.298 | deg | ff_hot | 62.298 | 81.898 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | -0.15287 | dB | tt sample 5 | -0.15287 | 0.073907 | met on the schematic |
-| Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.7037 | mV | tt, sigma of 20 samples | 2.7037 | 2.7037 | met on the schematic |
-| Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.37403 | mV | tt sample 3 | 0.11281 | 0.37403 | met on the schematic |
-| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.59967 | mV | tt sample 1 | 0.21393 | 0.59967 | met on the schematic |
+| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.983 | dB | ff_hot | 19.983 | 20.004 | met on the schematic |
+| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.33 | mV | ss_cold | 0.1317 | 0.33 | met on the schematic |
+| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 1.4166 | mV | ss_cold | 0.6002 | 1.4166 | met on the schematic |
+| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 60.455 | deg | ff_hot | 60.455 | 72.479 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | 0.20317 | dB | tt sample 4 | -0.14519 | 0.20317 | met on the schematic |
+| Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.142 | mV | tt, sigma of 20 samples | 2.142 | 2.142 | met on the schematic |
+| Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.46413 | mV | tt sample 4 | 0.14219 | 0.46413 | met on the schematic |
+| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 1.3864 | mV | tt sample 5 | 0.15778 | 1.3864 | missed on the schematic |
 | Mean current into or out of VREF, with the tone and in silence | at most 0.2 | 0.0417 | uA | ff_hot | 0.0355 | 0.0417 | met on the schematic |
+| Phase margin of the loop that holds VREF across the DAC reference resistor | at least 55 | 93.095 | deg | ss_cold | 93.095 | 120.26 | met on the schematic |
+| DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.57003 | us | ss_cold | 0.4707 | 0.57003 | met on the schematic |
 
-A comparator-drift run before the gain stage's MIM arrays changed the mismatch draws read
-1.21 mV in one ff_hot sample, so that row has little margin at ff_hot (see doc/failures.md).
 
 ## Ports
 
@@ -107,15 +122,20 @@ A comparator-drift run before the gain stage's MIM arrays changed the mismatch d
 and prints the level error, the trim codes chosen and the LOS checks. `make logic-bench` runs the
 self-checking Verilator bench of the calibration logic, `make reset-test` its Icarus reset test,
 and `make flow` takes it through the stock OpenROAD flow for sky130hd and prints its slack at the
-slow and fast corners. `make test` is what CI runs: a lint of the RTL and then
-`signoff run signoff/noosig.toml`, which runs all of the above. It took 32 minutes on 8 cores
-for 76e0b49, against 39 for b5721cc before the calibration was shortened. `make crossings` runs each
-block's shortest bench at the crossings of `benches/crossings.toml`, and `make level-mismatch` the
-level at 3 mV over 20 mismatch seeds, both outside CI. `make layout` draws the rectifier core into
-build/layout and its plot into doc/rectifier_layout.png.
+slow and fast corners. `make layout` draws the rectifier core into build/layout and its plot into
+doc/rectifier_layout.png, and `make model-test` runs the pytest tests of the behavioural model in
+model/. `make test` is what CI runs: a lint of the RTL, the model's tests, the layout, then
+`signoff run signoff/rectifier.toml` (DRC, LVS and extraction of the drawn rectifier, with its own
+row) and `signoff run signoff/noosig.toml`, which runs all of the above on the whole chain with
+the extracted rectifier. Outside CI, `make crossings` runs each block's shortest bench at the
+crossings of `benches/crossings.toml`, `make level-mismatch` the level at 3 mV over 20 mismatch
+seeds, `make cases` the overload, silence and missing-clock cases, and `make datasheet` draws the
+datasheet's plots from the last `make test`. Their results are in doc/verification.md and
+doc/datasheet.md.
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the sky130A PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`, which runs every bench at the corners and
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus, Magic, netgen, KLayout
+with its Python module, OpenROAD, Python 3 with numpy, pytest and matplotlib, the sky130A PDK
+under `$PDK_ROOT`, and the sign-off command `signoff`, which runs every bench at the corners and
 mismatch samples of `signoff/noosig.limits.toml` and judges each figure. Its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of
 open items in `signoff/pending`, which CI prints.
@@ -127,7 +147,9 @@ open items in `signoff/pending`, which CI prints.
 | cells/ | one SPICE subcircuit a block, and the tops `noosig_analog.spice` and `noosig.spice` |
 | rtl/ | the calibration sequencer and its d_cosim wrapper |
 | benches/ | plain ngspice testbenches, one a figure group |
-| tests/ | the logic's testbenches |
+| tests/ | the logic's testbenches, the model's pytest tests and their records in tests/cases, the planted faults |
+| model/ | the behavioural model of the chain and its command bench |
+| layout/ | the script that draws the rectifier core |
 | flow/ | the OpenROAD flow of the calibration logic |
 | signoff/ | the locked limits, the project's configuration and the open items |
-| doc/ | the design review table and the design failures met |
+| doc/ | the datasheet and its plots, the design review table, the design failures met and the verification notes |

@@ -93,6 +93,92 @@ set VTH = 0.4 + 0.0382 = 0.4382 V. LOS then asserts when the tone falls below 4.
 specification's threshold of 6 mV is the one that the benches run. VTH drives a 1 Mohm ladder,
 so its source must carry about 40 nA.
 
+## Performance
+
+The figures come from the clean-clone CI run of commit 92863c9, where the rectifier core is its
+extracted layout (capacitance only) and every other block a schematic with estimated wire loads.
+The model's figures are marked. The README carries the whole table of both sign-off runs.
+
+| Parameter | Condition | Worst over tt, ss_cold, ff_hot | Limit |
+|---|---|---|---|
+| Level error after trim | 3 mV peak, 100 kHz | +0.152 dB (ff_hot) | ±0.5 dB |
+| Level error after trim | 6 / 10 / 20 mV peak | +0.049 / +0.020 / -0.009 dB | ±0.5 dB |
+| Level error after trim | 2 mV peak | +0.270 dB (ff_hot) | ±0.5 dB, not binding |
+| Level error under mismatch | 3 mV, 6 samples at tt | +0.203 dB | ±0.5 dB |
+| Level error, no trim | 3 mV, 6 samples at tt | +1.19 dB | ±0.5 dB, not binding, missed |
+| LOS deassert threshold | re 6 mV peak, 1.5 dB/ms ramp | -0.061 dB | ±1 dB |
+| Hysteresis | | 2.97 to 3.13 dB | 2 to 4 dB |
+| LOS assert time | 20 to 2 mV step | 108 us (ss_cold) | 150 us |
+| LOS deassert time | 2 to 20 mV step | 13.9 us (ss_cold) | 50 us |
+| A2 residual offset after trim | 6 samples a corner | 0.304 mV | 0.75 mV |
+| Comparator residual offset after trim | 6 samples a corner | 5.43 mV (ff_hot sample 4), others at most 0.24 mV | 0.75 mV, missed |
+| A2 residual, trim at one end of -40 to 85 C, read at the other | 6 samples a corner | 0.464 mV | 0.75 mV |
+| Comparator residual, the same | 6 samples a corner | 1.39 mV (tt sample 5) | 0.75 mV, missed |
+| Supply current | tt, 20 mV tone, IBIAS included | 337 uA | 800 uA |
+| Current drawn from VREF | | 0.042 uA | 0.2 uA |
+| Model minus transistor level | 10 mV, 100 kHz (model) | -0.070 dB (ff_hot) | ±0.3 dB |
+
+Two comparator rows miss. One sample's trim ended 5.4 mV off, and the comparator's trim step
+drifts by about 0.1 mV a code over temperature, which matters when its offset lies far from
+mid-scale. Both stand as open items of the sign-off.
+
+![Level and level error against amplitude](level_vs_amplitude.png)
+
+![Level error against frequency](level_vs_frequency.png)
+
+![LOS on amplitude ramps](los_hysteresis.png)
+
+![Step response of LEVEL and LOS](step_response.png)
+
+The level and LOS plots are drawn by `make datasheet` from the figures of that run. The frequency
+plot is the model's (parameters of the tt run). The step plot is the step bench's waveform at tt.
+
+## Threshold and level spread (model)
+
+The model in model/ takes its parameters from block simulations at each corner, inside the model
+bench of the CI run, and draws 1000 sets of offsets, mismatch and noise with seed 130
+(`python3 model/predict.py build/signoff/noosig/spec/model/CORNER/model_params.json`). Noise comes
+from .noise of the blocks and is an estimate, because ngspice's devices are silent in transient.
+
+| Figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| level at 3 mV, mean / sigma (dB) | -0.021 / 0.100 | -0.107 / 0.101 | -0.007 / 0.099 |
+| level at 3 mV, min / max (dB) | -0.289 / +0.266 | -0.381 / +0.184 | -0.295 / +0.303 |
+| level at 6 mV, sigma (dB) | 0.054 | 0.054 | 0.053 |
+| level at 10 mV, sigma (dB) | 0.037 | 0.037 | 0.037 |
+| deassert threshold, mean / sigma (dB re 6 mV) | +0.008 / 0.065 | +0.063 / 0.064 | +0.001 / 0.067 |
+| assert threshold, mean / sigma (mV peak) | 4.256 / 0.044 | 4.288 / 0.043 | 4.248 / 0.044 |
+| hysteresis, mean / sigma (dB) | 2.99 / 0.025 | 2.98 / 0.025 | 3.00 / 0.025 |
+| false-LOS margin at the threshold (dB) | 0.78 | 0.73 | 0.78 |
+| missed-LOS margin (dB) | 6.20 | 6.28 | 6.14 |
+
+The false-LOS margin is the room between the worst draw's deassert threshold, plus three sigma of
+noise, and 1 dB above 6 mV. The missed-LOS margin is the room between the worst assert threshold
+and 2 mV.
+
+Beside the transistor runs the model agrees on the level. At 3 mV and tt it gives a sigma of
+0.100 dB, and the 20-seed transistor run of the level gave 0.092 dB (-0.153 to +0.125 dB, schematic
+of 80e6f6e). The model draws A1's offset, A2's native offset and the trim residual from the
+sigmas that those runs record, so this agreement is expected. On the thresholds the two differ.
+The model assumes that every trim ends within half a step plus the decision error, and its
+deassert sigma of 0.065 dB stands for a comparator residual of about 0.25 mV. The transistor
+runs of the comparator's offset mostly agree (at most 0.24 mV in 17 of 18 samples), but one
+sample ended 5.4 mV off, about 1.2 dB at the threshold, and the drift over temperature reaches
+1.39 mV, about 0.3 dB. Neither failure is in the model, so its threshold spread is optimistic
+until the comparator rows are met.
+
+## Layout
+
+The rectifier core (A2, the matched resistor pair, the follower, the trim DAC, the clamp, the
+calibration switches and the lead and compensation capacitors) is drawn by layout/rectifier.py
+with the kit's devices: 272.7 by 339.2 um (92,498 um2), 176 devices, 6.3 pF of extracted
+wiring capacitance. It passes Magic's full rules and the kit's KLayout deck, and LVS with netgen.
+The resistor pair is interdigitated with dummies at both ends, the input pair, mirrors and sinks
+are interleaved with dummies, and the DAC units sit in an array with a dummy ring. The gain stage,
+filter, ladder, comparator and bias are not drawn yet.
+
+![Rectifier core](rectifier_layout.png)
+
 ## Cases outside the specification
 
 These ran with `make cases` (benches/cases/) on commit 80e6f6e, on the schematic with estimated
@@ -119,9 +205,3 @@ at ss_cold, 30 us at ff_hot).
 READY stays low, LOS stays high and CAL_FAULT stays low (tt). The DACs sit at mid-scale, and
 LEVEL still follows the tone untrimmed (63.85 mV for a 10 mV tone, 0.02 dB from ideal in this
 nominal run without mismatch). The system must treat READY low as "no valid LOS".
-
-RESULTS
-
-## Layout
-
-LAYOUT

@@ -95,10 +95,12 @@ offset from -2.84 to +2.07 mV (sigma 1.63 mV). Every seed lies inside 0.5 dB. Th
 
 ## Run time
 
-A clean-clone run of `.ci/run` on commit 76e0b49 took 32 minutes on 8 cores (242 CPU minutes), of
-which the benches took 1865 s. Before the calibration was shortened, the run of b5721cc took 39
-minutes, with the los bench at ff_hot alone taking 25. The los bench still carries
-`minutes = 45` and comes first in the configuration.
+A clean-clone run of `.ci/run` on commit 92863c9 took 51 minutes on 8 cores: about 6 minutes for
+the drawn rectifier's configuration (its rect bench on the extracted core at three corners took
+287 s) and 43 minutes for the whole chain, whose benches took 2557 s. The extracted rectifier
+made the chain benches slower than on the schematic, and the model bench adds a chain run at each
+corner. This is over the 30 minutes that CI aims at. The run of 76e0b49, on the schematic, took 32
+minutes. The los bench still carries `minutes = 45` and comes first in the configuration.
 
 ## Definitions
 
