@@ -185,6 +185,20 @@ reads 0.141 mV and every crossing lies under 0.19 mV. The cost is three times th
 on MD and MO, which delays the trip by 1 to 2 us on the trim bench's ramp, and the row's worst
 mismatch sample went from 0.60 to 0.71 mV (ss_cold sample 4, one code further from mid-scale).
 
+**A comparator trim ended 5.4 mV off, and its drift returned, once the rectifier was extracted.**
+The CI run of 92863c9 read comp_offset 5.43 mV at ff_hot sample 4 and comp_drift 1.39 mV at tt
+sample 5. The extracted rectifier changed the order of the devices, and so which mismatch draw each
+of the comparator's devices gets, and these draws found two faults. In the drift sample the
+comparator trims to code 21, eleven codes from mid-scale, and its step (Iu from IBIAS over the
+degenerated pair's gm) moves by about 0.1 mV a code between -40 and 85 C. The widened mirror of the
+drift mend made the comparator slower, which may bear on the failed trim; that sample was not
+diagnosed. The fix to try next is the one A2 already has: inject the DAC at the pair's sources,
+with Iu taken from the VREF-to-resistor loop, so that the step is a resistor ratio times VREF.
+
+**A fault patch broke on a resized neighbour.** tests/faults/comp_dac_swapped.patch carried the
+comparator mirror's old sizes as context, so it no longer applied after the mirror was widened, and
+the fault check failed to run. Its context now holds only the lines next to the DAC instance.
+
 ## Layout
 
 **TAIL was shorted to CTAIL in the first layout.** The ties of two rings in one row left at the
