@@ -47,8 +47,12 @@ OpenROAD flow.
 That run ended in SIGNOFF FAIL. Two comparator rows missed (comp_offset at ff_hot sample 4 and
 comp_drift at tt sample 5), and one planted fault could not be applied because the comparator's
 mirror had been resized under its context. Both rows now stand in `signoff/pending`, and the
-fault's patch was rebased and checked with `signoff run --only faults` on the same clone. The
-whole run was not repeated, so the expected verdict, SIGNOFF OPEN, is not shown by a run.
+fault's patch was rebased. A `signoff run --only faults` on the same clone then applied all three
+faults of this configuration, and each failed its row in the patched copy (comp_trim_range -17.4,
+-14.1 and -16.0 mV with the DAC outputs swapped, 8.9, 7.2 and 8.2 mV with the long reference finger,
+logic_bench 592 with the trial's sign reversed), but that check's own verdict was not awaited,
+because it first reruns the clean rows. The whole run was not repeated, so the expected verdict,
+SIGNOFF OPEN, is not shown by a run.
 
 Drawn rectifier (`signoff/rectifier.toml`), extracted layout:
 
