@@ -45,10 +45,21 @@ meas tran g avg v(gout) from=0.82m to=0.92m
 let rect_mv = abs((o - f) - (f - g))/2*1000
 
 * comparator: Vos = THR - LEVEL where CMP first rises
+* THR is read over the 10 us before the edge, because the edge's kickback lifts the ladder tap
+* by several mV at the instant of the trip.
 meas tran t_trip when v(csign)=vhalf rise=1 from=0.97m
+let thr_from = t_trip - 12u
+let thr_to = t_trip - 2u
 meas tran lev_trip find v(level) at=$&t_trip
-meas tran thr_trip find v(xcore.thr) at=$&t_trip
+meas tran thr_trip avg v(xcore.thr) from=$&thr_from to=$&thr_to
 let comp_mv = abs(thr_trip - lev_trip)*1000
-print rect_mv comp_mv
+
+* edges of the comparator's output on the ramp, which must cross exactly once
+let high = v(csign) gt vhalf
+let npoints = length(high)
+let change = abs(high[1,npoints-1] - high[0,npoints-2])
+let late = time[1,npoints-1] gt 0.97m
+let comp_edges = floor(mean(change*late)*length(change) + 0.5)
+print rect_mv comp_mv comp_edges
 .endc
 .end

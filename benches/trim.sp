@@ -29,7 +29,7 @@ XFILT out level 0 smoothing_filter
 * comparator against VTH, input ramped up and down through 1 kohm in every code
 BCMP cin_src 0 V = 0.4 + 6.3662*6m + pwl(time - floor(time/500u)*500u, 0,-30m, 50u,-30m, 250u,30m, 450u,-30m, 500u,-30m)
 RCMP cin_src cin 1k
-XCOMP cin vth cmp cal cal_n vth d0 d1 d2 d3 d4 d5 half ibc ibcd vdd 0 comparator
+XCOMP cin vth cmp cal cal_n vth vref d0 d1 d2 d3 d4 d5 half ibc ibcd vdd 0 comparator
 XLCMP cmp 0 0 vdrv vdrv cmp_n sky130_fd_sc_hd__inv_1
 
 .tran 50n 2m 0 50n

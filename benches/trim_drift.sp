@@ -58,7 +58,7 @@ XIRS rsn 0 0 vdd vdd rsign sky130_fd_sc_hd__inv_1
 * comparator against VTH, its input from the bench through 1 kohm
 VCIN cin_src 0 {0.4 + 6.3662*6m}
 RCIN cin_src cin 1k
-XCOMP cin vth csign ccal ccal_n vth cd0 cd1 cd2 cd3 cd4 cd5 chalf ibc ibcd vdd 0 comparator
+XCOMP cin vth csign ccal ccal_n vth vref cd0 cd1 cd2 cd3 cd4 cd5 chalf ibc ibcd vdd 0 comparator
 XLCMP csign 0 0 vdd vdd csign_n sky130_fd_sc_hd__inv_1
 
 .control

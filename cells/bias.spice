@@ -16,8 +16,8 @@ XMC IBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=20 ad=6.38 as=6.38 pd=
 XMRD1 IBRD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one finger, 0.5 uA
 XMRD2 IBRD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a finger at 8/14 of its current, 0.28 uA
 
-* comparator DAC reference, 0.5 uA for Iu = 25 nA
-XMCD IBCD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one finger, 1:20
+* bias of the comparator DAC reference loop, 0.5 uA
+XMCD IBCD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one finger, 1:20, the loop tail takes three times this
 
 * wire loads
 CwIBIAS IBIAS VSS 20f  $ pin to the diode

@@ -19,7 +19,7 @@ XISL LOSI VSS VSS VDD VDD SELN sky130_fd_sc_hd__inv_2   $ drives the ladder sele
 XRECT GOUT OUT OUT VREF AOUT AOUT RCAL RCN RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5 RHALF IBR IBRD VDD VSS rectifier
 XFILT OUT LEVEL VSS smoothing_filter
 XLAD VTH VREF THR LOSI SELN VDD VSS threshold_ladder
-XCOMP LEVEL THR CSIGN CCAL CCN VTH CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CHALF IBC IBCD VDD VSS comparator
+XCOMP LEVEL THR CSIGN CCAL CCN VTH VREF CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CHALF IBC IBCD VDD VSS comparator
 
 * signs back to the logic (CSIGN is the comparator's own kit inverter)
 * A2's output is analog in use, so it reaches a gate only while CAL gates the NAND. That

@@ -33,6 +33,12 @@ XSP1 VTH SEL_N THR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XSN2 TAP SEL_N THR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as the VTH gate
 XSP2 TAP SEL THR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as the VTH gate
 
+* THR hold capacitor
+* The select switches kick THR by about 16 mV for a few ns as they change over, against the
+* comparator's decision. Two pF cut the kick to a few mV and settle the new tap within 0.5 us.
+XCT1 THR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, a unit of at most 30 um
+XCT2 THR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ second unit
+
 * wire loads
 CwVTH VTH VSS 10f    $ pin to the top of the string
 CwTAP TAP VSS 5f     $ tap to the select

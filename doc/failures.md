@@ -195,6 +195,25 @@ drift mend made the comparator slower, which may bear on the failed trim; that s
 diagnosed. The fix to try next is the one A2 already has: inject the DAC at the pair's sources,
 with Iu taken from the VREF-to-resistor loop, so that the step is a resistor ratio times VREF.
 
+**The 5.4 mV trim was a misread, and it hid LOS chatter.** Rerunning the failing deck of 92863c9
+with the saved codes showed a correct trim (code 28), with LEVEL within 0.1 mV of THR when CMP
+first rose. The offset bench read THR at the instant of the edge, and at that instant the ladder's
+select switches had kicked THR up by 5 to 18 mV. The kick was also a real fault. On the 20 mV/ms
+ramp OUT2 crawls through the inverter's threshold, the kick pushed it back, and CMP and LOS toggled
+about 1500 times in 8 us before LEVEL was clear of THR. A bench of the comparator, ladder and
+output cells alone showed it at ff_hot and tt (2039 edges with the redesigned comparator). The
+comparator's first inverter is now a Schmitt trigger with 0.29 V of hysteresis at OUT2, and THR
+carries 2 pF, which cuts the kick to about 1 mV. The same bench then gave a single edge in both
+directions at tt, ss_cold and ff_hot. The offset bench now reads THR over the 10 us before the
+edge and counts the comparator's edges on its ramp (row comp_single_edge).
+
+**The comparator's trim step now comes from a resistor ratio.** Its DAC enters at the pair's
+sources, across 5 kohm, with Iu = VREF/(20 x 400 kohm) from a loop of its own, as in A2. The step
+reads 0.510 mV at -40 C and 0.525 mV at 85 C (tt), and the range 16.27 to 16.62 mV over the three
+corners. With six samples at tt the drift row reads 0.70 mV at most (sample 4, trimmed nine codes
+from mid-scale). Most of what is left is the native offset's own drift, so the row is met with
+little margin.
+
 **A fault patch broke on a resized neighbour.** tests/faults/comp_dac_swapped.patch carried the
 comparator mirror's old sizes as context, so it no longer applied after the mirror was widened, and
 the fault check failed to run. Its context now holds only the lines next to the DAC instance.
