@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test clean logic-bench reset-test flow crossings level-mismatch layout model-test cases datasheet
+.PHONY: all sim lint test signoff-rectifier signoff-chain clean logic-bench reset-test flow crossings level-mismatch layout model-test cases datasheet
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -52,6 +52,7 @@ level-mismatch: all
 cases: all
 	$(SIGNOFF) sim benches/cases.toml overload --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/case_overload
 	$(SIGNOFF) sim benches/cases.toml no_clock --corner tt --samples 0 --out build/signoff/case_no_clock
+	$(SIGNOFF) sim benches/cases.toml los_ramp --corner tt,ss_cold,ff_hot --samples 3 --out build/signoff/case_los_ramp
 
 # datasheet plots from the last `make test` and the model's parameters of that run
 datasheet:
@@ -63,7 +64,15 @@ lint:
 	verilator --lint-only -Wall --top-module $(COSIM_TOP) $(RTL)
 
 test: all lint model-test layout
-	$(SIGNOFF) run signoff/rectifier.toml
+	$(MAKE) --no-print-directory -j2 signoff-rectifier signoff-chain
+
+# The drawn rectifier's run is short, so it shares the cores with the whole chain's run. Its
+# report is held back and printed whole when it ends, and the chain's verdict comes last.
+signoff-rectifier:
+	@mkdir -p build; status=0; $(SIGNOFF) run signoff/rectifier.toml > build/signoff-rectifier.log 2>&1 || status=$$?; \
+	cat build/signoff-rectifier.log; exit $$status
+
+signoff-chain:
 	$(SIGNOFF) run $(CONFIG)
 
 # Logic benches, each printing one figure

@@ -131,7 +131,8 @@ doc/rectifier_layout.png, and `make model-test` runs the pytest tests of the beh
 model/. `make test` is what CI runs: a lint of the RTL, the model's tests, the layout, then
 `signoff run signoff/rectifier.toml` (DRC, LVS and extraction of the drawn rectifier, with its own
 row) and `signoff run signoff/noosig.toml`, which runs all of the above on the whole chain with
-the extracted rectifier. Outside CI, `make crossings` runs each block's shortest bench at the
+the extracted rectifier. The two runs share the cores. The rectifier's report is printed whole
+when it ends, and the chain's verdict is the last line. Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of `benches/crossings.toml`, `make level-mismatch` the level at 3 mV over 20 mismatch
 seeds, `make cases` the overload, silence and missing-clock cases, and `make datasheet` draws the
 datasheet's plots from the last `make test`. Their results are in doc/verification.md and
