@@ -1,5 +1,5 @@
 Noosig chain: calibration, 10 mV tone, then silence
-.param nclk=820
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 * 10 mV at 100 kHz until 1.22 ms, then silence

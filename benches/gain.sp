@@ -38,8 +38,9 @@ XRECT gout out out vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibd vdd 0
 XFILT out level 0 smoothing_filter
 
 * Amplitudes are the fundamental by correlation over whole periods from 200 us, after
-* the input coupling (22 us) and the filter (40 us) have settled. The step is held to
-* 1/1000 of a period because at 1/200 the correlation moved the gain by 0.02 dB.
+* the input coupling (22 us) and the filter (40 us) have settled. The DC is taken off both
+* signals first. Left in, 0.4 V leaks into the correlation on the uneven time grid, and
+* that forced steps of 1/1000 of a period. Without it, 1/200 gives the same gains to 0.0001 dB.
 .control
 foreach f 50k 100k 500k
   alterparam freq=$f
@@ -47,14 +48,14 @@ foreach f 50k 100k 500k
   let fr = $f
   let per = 1/fr
   let tstop = 200u + 10*per
-  let tmax = per/1000
+  let tmax = per/200
   tran 5n $&tstop 0 $&tmax
   let ws = sin(2*pi*fr*time)
   let wc = cos(2*pi*fr*time)
-  let gs = v(gout)*ws
-  let gc = v(gout)*wc
-  let is = v(in)*ws
-  let ic = v(in)*wc
+  let gs = (v(gout) - v(vref))*ws
+  let gc = (v(gout) - v(vref))*wc
+  let is = (v(in) - 0.4)*ws
+  let ic = (v(in) - 0.4)*wc
   meas tran ags avg gs from=200u to=$&tstop
   meas tran agc avg gc from=200u to=$&tstop
   meas tran ais avg is from=200u to=$&tstop

@@ -1,5 +1,5 @@
 Noosig handover: 5 mV tone from power-up, LOS must stay high after READY
-.param nclk=820
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 BTONE tone 0 V = 5m*sin(2*3.14159265359*100k*time)

@@ -1,5 +1,5 @@
 Noosig supply current after calibration, 20 mV tone
-.param nclk=820
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 BTONE tone 0 V = 20m*sin(2*3.14159265359*100k*time)

@@ -1,17 +1,17 @@
 Noosig level after trim at 3 mV, 100 kHz, with the gain stage's DC offset beside it
-.param nclk=820
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 * The tone runs from power-up, which the trims do not see because both blocks are cut off
 * their inputs while they search.
 BTONE tone 0 V = 3m*sin(2*3.14159265359*100k*time)
 
-.tran 100n 1.0m
+.tran 100n 0.92m
 .save v(vdd) v(vref) v(level) v(ready) v(xip.xana.gout)
 
 .control
 run
-meas tran vsup find v(vdd) at=1m
+meas tran vsup find v(vdd) at=0.9m
 meas tran tready when v(ready)=vsup/2 rise=1
 
 * ten periods from 50 us after READY

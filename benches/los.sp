@@ -1,5 +1,5 @@
 Noosig LOS thresholds: amplitude ramps at 1.5 dB/ms across each threshold, 100 kHz
-.param nclk=820
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 * level re 6 mV: -1.2 dB until 0.92 ms, up to +1.2 dB at 2.52 ms, down to -0.5 dB at 2.8033 ms
@@ -15,6 +15,9 @@ BTONE tone 0 V = 6m*pow(10, pwl(time, 0,-1.2, 0.92m,-1.2, 2.52m,1.2, 2.8033m,-0.
 .save v(vdd) v(los) v(ready)
 
 .control
+* Nothing after the assert is measured, so the run stops there. 1.4 V lies above VDD/2 at
+* every corner, so the crossing at VDD/2 is already recorded when it stops.
+stop when time > 2.52m when v(los) > 1.4
 run
 meas tran vsup find v(vdd) at=1m
 let vhalf = vsup/2

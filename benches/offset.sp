@@ -1,11 +1,11 @@
 Noosig residual offsets of the rectifier op-amp and the comparator after calibration
-.param nclk=820
+.param nclk=750
 .include benches/inc/supplies.inc
 .include cells/noosig_analog.spice
 .include cells/noosig.spice
 
-* clock and reset through kit buffers, 5 ns edges
-VCLKS clk_src 0 PULSE(0 {vdd} 20u 5n 5n 495n 1u {nclk})
+* clock and reset through kit buffers, 50 ns clock edges as in the chain benches
+VCLKS clk_src 0 PULSE(0 {vdd} 20u 50n 50n 450n 1u {nclk})
 XBCLK clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_1
 VRSTS rst_src 0 PWL(0 0 50u 0 50.005u {vdd})
 XBRST rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_1
@@ -26,7 +26,9 @@ XLOGIC clk rst_n rsign csign
 VGS gout_src 0 PWL(0 0 10u 0.395 0.92m 0.395 0.9201m 0.3658 0.97m 0.3658 1.37m 0.3578)
 RGS gout_src gout 2k
 
-.tran 100n 1.37m
+* After READY the inputs are DC or a slow ramp, so the step may grow to 250 ns. The comparator's
+* trip is then placed to about 1 uV, where 500 ns moved comp_mv by 4 uV.
+.tran 100n 1.37m 0 250n
 .save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
 
 .control

@@ -46,7 +46,12 @@ foreach f 100k 500k
     alterparam freq=$f
     reset
     let fr = $f
-    let tmax = 1/fr/500
+    * A step of 1/500 of a period at 100 kHz, where the shift lies close to its row. At 500 kHz
+    * 1/250 moved the shift by less than 0.007 mV and halves the run.
+    let tmax = 1/fr/250
+    if fr < 200k
+      let tmax = 1/fr/500
+    end
     tran 2n 210u 0 $&tmax
     let vo = v(out) - v(vref)
     let vg = abs(v(gout) - v(vref))

@@ -1,6 +1,6 @@
 Noosig LOS timing: 20 mV to 2 mV and back at 100 kHz, clock stopped after READY
-* CLK stops at 0.84 ms, after READY, so LOS must follow the comparator without it.
-.param nclk=820
+* CLK stops at 0.77 ms, after READY, so LOS must follow the comparator without it.
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 BTONE tone 0 V = (20m - 18m*(time >= 1.12m)*(time < 1.42m))*sin(2*3.14159265359*100k*time)

@@ -18,8 +18,8 @@ XBH 0 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
 XBC 0 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
 XICN cal 0 0 vdd vdd cal_n sky130_fd_sc_hd__inv_2
 
-* LEVEL at 20 mV/ms, up through VTH and down through the tap
-VOUT out 0 PWL(0 0.425 20u 0.425 50u 0.4355 300u 0.4405 330u 0.4295 580u 0.4245)
+* LEVEL at 20 mV/ms, 5 mV past VTH and past the tap, so an untrimmed offset still crosses
+VOUT out 0 PWL(0 0.425 20u 0.425 50u 0.4335 550u 0.4435 580u 0.4325 1130u 0.4215)
 XFILT out level 0 smoothing_filter
 XLAD vth vref thr losi seln vdd 0 threshold_ladder
 XCOMP level thr csign cal cal_n vth vref d0 d0 d0 d0 d0 d5 half ibc ibcd vdd 0 comparator
@@ -32,7 +32,7 @@ XISL losi 0 0 vdd vdd seln sky130_fd_sc_hd__inv_2
 CwLOSI losi 0 10f
 CwSELN seln 0 10f
 
-.tran 1n 580u 0 2n
+.tran 1n 1130u 0 2n
 .save v(vdd) v(vth) v(thr) v(level) v(losi)
 
 .control
@@ -42,12 +42,12 @@ let vhalf = vsup/2
 let high = v(losi) gt vhalf
 let npoints = length(high)
 let change = abs(high[1,npoints-1] - high[0,npoints-2])
-let rising = time[1,npoints-1] lt 315u
-let falling = time[1,npoints-1] gt 315u
+let rising = time[1,npoints-1] lt 565u
+let falling = time[1,npoints-1] gt 565u
 let edges_up = floor(mean(change*rising)*length(change) + 0.5)
 let edges_down = floor(mean(change*falling)*length(change) + 0.5)
-meas tran thr_max max v(thr) from=60u to=580u
-meas tran vth_v avg v(vth) from=60u to=580u
+meas tran thr_max max v(thr) from=60u to=1130u
+meas tran vth_v avg v(vth) from=60u to=1130u
 let thr_kick_mv = (thr_max - vth_v)*1000
 print edges_up edges_down thr_kick_mv
 .endc

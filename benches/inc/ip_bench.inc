@@ -1,12 +1,14 @@
 * Noosig chain bench fixture: the IP with its clock, reset and loads
 * Needs .param nclk and the tone source on node tone. CLK stops after nclk cycles, once READY
 * is high, because the logic is idle from then on and a running clock only costs time steps.
+* READY rises on the 737th rising edge (0.756 ms), so nclk = 750 stops CLK at 0.77 ms.
 .include benches/inc/supplies.inc
 .include cells/noosig_analog.spice
 .include cells/noosig.spice
 
-* clock and reset through kit buffers, 5 ns edges
-VCLKS clk_src 0 PULSE(0 {vdd} 20u 5n 5n 495n 1u {nclk})
+* Clock and reset through kit buffers. The clock has 50 ns edges, because ngspice cuts its step
+* to a tenth of the edge time where each edge starts. The buffer still hands the logic a sharp edge.
+VCLKS clk_src 0 PULSE(0 {vdd} 20u 50n 50n 450n 1u {nclk})
 XBCLK clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_1
 VRSTS rst_src 0 PWL(0 0 50u 0 50.005u {vdd})
 XBRST rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_1

@@ -1,5 +1,5 @@
 Noosig model bench: the whole chain at 10 mV peak, 100 kHz, after calibration
-.param nclk=820
+.param nclk=750
 .include benches/inc/ip_bench.inc
 
 * The tone runs from power-up, which the trims do not see because both blocks are cut off
