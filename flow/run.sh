@@ -16,6 +16,10 @@ if [[ -z ${TERM:-} || $TERM == dumb ]]; then export TERM=xterm; fi
 export HOME=$work/home
 export XDG_RUNTIME_DIR=$HOME/run
 
+# A parallel make above (make -j test) hands its jobserver down, and the stock flow's
+# Makefile loses its own order under it, so the flow runs as a make of its own.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 rm -rf "$work"
 mkdir -p "$HOME"
 mkdir -m 700 "$XDG_RUNTIME_DIR"

@@ -201,6 +201,14 @@ constants. The input capacitor keeps no lasting shift.
 the rectified residual offset and MF's leakage. LOS asserts 39 us after a 10 mV tone stops (46 us
 at ss_cold, 30 us at ff_hot).
 
+**Slow crossing.** benches/cases/los_ramp.sp drives the filter from a source so that LEVEL moves
+at 20 mV/ms, 5 mV past VTH and back 5 mV past the tap, with the comparator at mid-scale, the
+ladder and LOS fed back through the logic's interface cells, and a 2 ns step limit. In three
+mismatch samples at each of tt, ss_cold and ff_hot (circuits of 8ec80dc, schematic), LOS
+changed exactly once each way, and the select switches lifted THR by at most 0.83, 0.44 and
+1.28 mV. Before the comparator's Schmitt trigger and the 2 pF on THR, the same kind of ramp made
+LOS toggle some two thousand times at the crossing.
+
 **Missing clock.** With no CLK edge after RST_N is released, the sequencer never leaves reset:
 READY stays low, LOS stays high and CAL_FAULT stays low (tt). The DACs sit at mid-scale, and
 LEVEL still follows the tone untrimmed (63.85 mV for a 10 mV tone, 0.02 dB from ideal in this

@@ -272,3 +272,9 @@ XDG_RUNTIME_DIR is unset, so the flow script points it inside build/flow.
 
 **Reset removal needed repair at the fast corner.** With a minimum input delay of 0 on rst_n the
 flow added two delay cells on it. The removal slack at the fast corner is then 0.39 ns.
+
+**The flow broke under a parallel make.** Once `make test` ran both sign-off runs with -j2, the
+jobserver reached the stock flow's Makefile through signoff and flow/run.sh, and it stopped at
+"No rule to make target 2_1_floorplan.sdc" (clean-clone CI of b3703f8). run.sh now clears
+MAKEFLAGS, so the flow runs as a make of its own.
+

@@ -20,14 +20,32 @@ reltol = 1e-3):
 The largest difference is 0.001 dB. On a 200 us stretch of the chain with the clock running the
 looser settings took 37 s against 65 s.
 
+ngspice also cuts trtol from 7 to 1 in any deck that holds XSPICE devices, which here are only the
+logic's bridges and d_cosim, and `.option trtol` cannot undo it. `set xtrtol=7` in `[spice]`
+puts it back. On its own it took the offset bench at tt from 410 to 169 CPU seconds, and it
+moved the level at tt by less than 0.0004 dB and the offsets by less than 0.3 uV (decks and
+circuits of 2ee0195).
+
+Other deck changes of the same runs, each compared with the old deck at tt and ss_cold (ff_hot
+for offset, level, los and rect): the clock stops at 0.77 ms, the level bench holds each amplitude
+for 300 us before its window, the los bench stops once LOS has risen on its falling ramp, the
+offset bench takes steps of up to 250 ns once its inputs are DC or a slow ramp, the gain bench
+removes the DC before its correlation (which lets it use 1/200 of a period as its step), and the
+rect bench uses 1/250 of a period at 500 kHz. The largest shifts were 0.0035 dB in the level (6 mV,
+ss_cold), 0.0004 dB in the LOS thresholds, 0.04 us in the LOS times, 2 uV in the offsets, 0.004 dB
+in the gain at 500 kHz (the old figure was low because of the DC), and 0.0065 mV in the 500 kHz
+dead shift. Over 38 old and new run pairs the CPU time fell from 15,481 s to 5,834 s.
+
 ## Clock and calibration
 
 The calibration takes 704 cycles of the 1 MHz clock after the reset synchroniser has released
 (two cycles). A2 gets six trials of 64 cycles, the comparator six of 32 and the blanking 128, so
 READY rises at about 0.76 ms in every chain bench (RST_N is released at 50 us). The chain benches
-stop CLK after 820 cycles (0.84 ms), about 80 us after READY. The logic is idle from then on, and
+stop CLK after 750 cycles (0.77 ms), about 14 us after READY. The logic is idle from then on, and
 LOS and the tap select need no clock, so the analog behaviour is unchanged. A running 1 MHz clock
-through kit cells costs about 40 time steps a microsecond.
+through kit cells costs about 40 time steps a microsecond. The bench clock has 50 ns edges,
+because ngspice cuts its step to a tenth of the edge time at each corner of a pulse. The kit
+buffer that follows still hands the logic a sharp edge.
 
 A2's trial was 128 cycles in the first landing. A scratch transient of the present A2 in its cal
 state, stepped from 20 mV beyond the decision point to 0.1 mV on the other side, took at most
@@ -106,7 +124,7 @@ minutes. The los bench still carries `minutes = 45` and comes first in the confi
 
 | Figure | Definition |
 |---|---|
-| level err_Nmv_db | 20 log of the mean of LEVEL - VREF over 10 periods, after at least 350 us at that amplitude, over 6.3662 x Vpk |
+| level err_Nmv_db | 20 log of the mean of LEVEL - VREF over 10 periods, after at least 300 us at that amplitude, over 6.3662 x Vpk |
 | deassert_db, hysteresis_db | tone amplitude in dB re 6 mV peak where LOS falls on a 1.5 dB/ms rising ramp, and its difference from where LOS rises on the falling ramp. The filter's lag of about 0.06 dB each way is left in. |
 | assert_us, deassert_us | time from the amplitude step to the LOS edge at VDD/2 |
 | rect_mv | A2's residual, (OUT - VREF - (VREF - GOUT)) / 2 with GOUT 5 mV below VREF, read before READY once A2's search is over |
