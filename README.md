@@ -35,24 +35,18 @@ LEVEL − VREF is 6.366 times the tone's peak amplitude (2/pi times the gain of 
 
 ## Results
 
-The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit 92863c9
-(22 December 2026, 51 minutes on 8 cores). The rectifier core is drawn, passes DRC (Magic and the
-kit's KLayout deck) and LVS, and every bench that holds the rectifier simulates its extracted
-netlist (capacitance only). The other blocks are schematics with estimated wire loads. The sign-off
-command labels a row "on the schematic" whenever any block in its bench is a schematic, so every
-analog row below reads so, although the rectifier in it is extracted. The model_agreement row
-compares the model with that mixed netlist. The logic rows come from RTL simulation and the routed
-OpenROAD flow.
+The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit bd83c38
+(23 December 2026, 1914 s or 32 minutes on 8 cores, with HOME empty). Both runs ended in SIGNOFF
+PASS, and the only open item is the AGC loop, which is later work. The rectifier core is drawn,
+passes DRC (Magic and the kit's KLayout deck) and LVS, and every bench that holds the rectifier
+simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated
+wire loads. The sign-off command labels a row "on the schematic" whenever any block in its bench
+is a schematic, so every analog row below reads so, although the rectifier in it is extracted. The
+model_agreement row compares the model with that mixed netlist. The logic rows come from RTL
+simulation and the routed OpenROAD flow. All four planted faults were caught.
 
-That run ended in SIGNOFF FAIL. Two comparator rows missed (comp_offset at ff_hot sample 4 and
-comp_drift at tt sample 5), and one planted fault could not be applied because the comparator's
-mirror had been resized under its context. Both rows now stand in `signoff/pending`, and the
-fault's patch was rebased. A `signoff run --only faults` on the same clone then applied all three
-faults of this configuration, and each failed its row in the patched copy (comp_trim_range -17.4,
--14.1 and -16.0 mV with the DAC outputs swapped, 8.9, 7.2 and 8.2 mV with the long reference finger,
-logic_bench 592 with the trial's sign reversed), but that check's own verdict was not awaited,
-because it first reruns the clean rows. The whole run was not repeated, so the expected verdict,
-SIGNOFF OPEN, is not shown by a run.
+The run is two minutes over the 30 minutes that CI aims at. The whole chain's benches took
+12,623 CPU seconds, the offset bench's 18 runs 2774 of them.
 
 Drawn rectifier (`signoff/rectifier.toml`), extracted layout:
 
@@ -66,42 +60,44 @@ Whole chain (`signoff/noosig.toml`):
 |---|---|---|---|---|---|---|---|
 | Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Main function at every corner: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.1517 | dB | ff_hot | 0.037802 | 0.1517 | met on the schematic |
-| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.049183 | dB | ff_hot | 0.013156 | 0.049183 | met on the schematic |
-| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.020128 | dB | tt | 0.0055512 | 0.020128 | met on the schematic |
-| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.0086681 | dB | ff_hot | -0.0086681 | 0.0067919 | met on the schematic |
-| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.27026 | dB | ff_hot | 0.065786 | 0.27026 | met on the schematic (stretch) |
+| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.15175 | dB | ff_hot | 0.035673 | 0.15175 | met on the schematic |
+| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.048663 | dB | ff_hot | 0.0096362 | 0.048663 | met on the schematic |
+| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.01957 | dB | tt | 0.0048967 | 0.01957 | met on the schematic |
+| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.0086408 | dB | ff_hot | -0.0086408 | 0.0061512 | met on the schematic |
+| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.27026 | dB | ff_hot | 0.066869 | 0.27026 | met on the schematic (stretch) |
 | Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | 1.1862 | dB | tt sample 5 | -1.0708 | 1.1862 | missed on the schematic (stretch) |
-| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | -0.060672 | dB | ff_hot | -0.060672 | -0.008055 | met on the schematic |
-| Deassert over assert amplitude | at least 2, at most 4 | 3.1296 | dB | ss_cold | 2.9717 | 3.1296 | met on the schematic |
-| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 108 | us | ss_cold | 73.655 | 108 | met on the schematic |
-| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 13.901 | us | ss_cold | 9.067 | 13.901 | met on the schematic |
+| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | -0.091068 | dB | ff_hot | -0.091068 | 0.013504 | met on the schematic |
+| Deassert over assert amplitude | at least 2, at most 4 | 3.1511 | dB | ss_cold | 3.0164 | 3.1511 | met on the schematic |
+| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 108.12 | us | ss_cold | 74.491 | 108.12 | met on the schematic |
+| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 14.112 | us | ss_cold | 9.118 | 14.112 | met on the schematic |
 | Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.3036 | mV | ss_cold sample 3 | 0.00285 | 0.3036 | met on the schematic |
-| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 5.4316 | mV | ff_hot sample 4 | 0.0463 | 5.4316 | missed on the schematic |
+| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.3296 | mV | ss_cold sample 2 | 0.0529 | 0.3296 | met on the schematic |
 | Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 16.38 | mV | ss_cold | 16.38 | 16.806 | met on the schematic |
-| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 14.085 | mV | ss_cold | 14.085 | 17.445 | met on the schematic |
+| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 16.267 | mV | ss_cold | 16.267 | 16.618 | met on the schematic |
 | Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 68.042 | deg | ff_hot | 68.042 | 84.622 | met on the schematic |
 | Gain stage op-amp phase margin with its feedback and load | at least 55 | 80.337 | deg | ff_hot | 80.337 | 103.49 | met on the schematic |
-| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 336.98 | uA | tt | 336.98 | 336.98 | met on the schematic |
-| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.070111 | dB | ff_hot | -0.070111 | 0.0023985 | met on the schematic |
+| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 342.9 | uA | tt | 342.9 | 342.9 | met on the schematic |
+| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.070415 | dB | ff_hot | -0.070415 | 0.0025056 | met on the schematic |
 | Self-checking calibration-logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.278 | ns | tt | 0.278 | 0.278 | met |
 | Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | LOS still high after READY with a 5 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.983 | dB | ff_hot | 19.983 | 20.004 | met on the schematic |
+| Edges of the comparator output while LEVEL ramps slowly across THR | at least 1, at most 1 | 1 | count | tt sample 1 | 1 | 1 | met on the schematic |
+| Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.984 | dB | ff_hot | 19.984 | 20.004 | met on the schematic |
 | Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.33 | mV | ss_cold | 0.1317 | 0.33 | met on the schematic |
-| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 1.4166 | mV | ss_cold | 0.6002 | 1.4166 | met on the schematic |
+| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 1.4231 | mV | ss_cold | 0.6048 | 1.4231 | met on the schematic |
 | Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 60.455 | deg | ff_hot | 60.455 | 72.479 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | 0.20317 | dB | tt sample 4 | -0.14519 | 0.20317 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | 0.20295 | dB | tt sample 4 | -0.14524 | 0.20295 | met on the schematic |
 | Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.142 | mV | tt, sigma of 20 samples | 2.142 | 2.142 | met on the schematic |
 | Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.46413 | mV | tt sample 4 | 0.14219 | 0.46413 | met on the schematic |
-| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 1.3864 | mV | tt sample 5 | 0.15778 | 1.3864 | missed on the schematic |
+| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.70404 | mV | tt sample 4 | 0.15778 | 0.70404 | met on the schematic |
 | Mean current into or out of VREF, with the tone and in silence | at most 0.2 | 0.0417 | uA | ff_hot | 0.0355 | 0.0417 | met on the schematic |
 | Phase margin of the loop that holds VREF across the DAC reference resistor | at least 55 | 93.095 | deg | ss_cold | 93.095 | 120.26 | met on the schematic |
-| DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.57003 | us | ss_cold | 0.4707 | 0.57003 | met on the schematic |
-
+| DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.56999 | us | ss_cold | 0.46999 | 0.56999 | met on the schematic |
+| Phase margin of the comparator's loop that holds VREF across its DAC reference resistor | at least 55 | 88.335 | deg | ss_cold | 88.335 | 107.09 | met on the schematic |
+| Comparator DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.55612 | us | ss_cold | 0.4573 | 0.55612 | met on the schematic |
 
 ## Ports
 

@@ -26,7 +26,9 @@ level does not matter. The precision full-wave rectifier (one op-amp, two matche
 follower) folds the signal about VREF, and an RC filter of about 38 us takes its mean. LEVEL − VREF
 is therefore 6.366 times the tone's peak amplitude. A comparator with a switched tap of a resistor
 ladder compares LEVEL with the threshold and gives LOS with 3 dB of hysteresis. At power-up a
-sequencer trims the offsets of the rectifier op-amp and the comparator with 6-bit DACs.
+sequencer trims the offsets of the rectifier op-amp and the comparator with 6-bit DACs. Each DAC
+enters at its pair's sources, and its unit current is VREF over an on-chip resistor, so the trim
+step is a ratio of resistors times VREF and holds over temperature.
 
 ## Ports
 
@@ -95,7 +97,7 @@ so its source must carry about 40 nA.
 
 ## Performance
 
-The figures come from the clean-clone CI run of commit 92863c9, where the rectifier core is its
+The figures come from the clean-clone CI run of commit bd83c38, where the rectifier core is its
 extracted layout (capacitance only) and every other block a schematic with estimated wire loads.
 The model's figures are marked. The README carries the whole table of both sign-off runs.
 
@@ -106,21 +108,22 @@ The model's figures are marked. The README carries the whole table of both sign-
 | Level error after trim | 2 mV peak | +0.270 dB (ff_hot) | ±0.5 dB, not binding |
 | Level error under mismatch | 3 mV, 6 samples at tt | +0.203 dB | ±0.5 dB |
 | Level error, no trim | 3 mV, 6 samples at tt | +1.19 dB | ±0.5 dB, not binding, missed |
-| LOS deassert threshold | re 6 mV peak, 1.5 dB/ms ramp | -0.061 dB | ±1 dB |
-| Hysteresis | | 2.97 to 3.13 dB | 2 to 4 dB |
-| LOS assert time | 20 to 2 mV step | 108 us (ss_cold) | 150 us |
-| LOS deassert time | 2 to 20 mV step | 13.9 us (ss_cold) | 50 us |
+| LOS deassert threshold | re 6 mV peak, 1.5 dB/ms ramp | -0.091 dB (ff_hot) | ±1 dB |
+| Hysteresis | | 3.02 to 3.15 dB | 2 to 4 dB |
+| LOS assert time | 20 to 2 mV step | 108.1 us (ss_cold) | 150 us |
+| LOS deassert time | 2 to 20 mV step | 14.1 us (ss_cold) | 50 us |
 | A2 residual offset after trim | 6 samples a corner | 0.304 mV | 0.75 mV |
-| Comparator residual offset after trim | 6 samples a corner | 5.43 mV (ff_hot sample 4), others at most 0.24 mV | 0.75 mV, missed |
-| A2 residual, trim at one end of -40 to 85 C, read at the other | 6 samples a corner | 0.464 mV | 0.75 mV |
-| Comparator residual, the same | 6 samples a corner | 1.39 mV (tt sample 5) | 0.75 mV, missed |
-| Supply current | tt, 20 mV tone, IBIAS included | 337 uA | 800 uA |
+| Comparator residual offset after trim | 6 samples a corner | 0.330 mV (ss_cold sample 2) | 0.75 mV |
+| A2 residual, trim at one end of -40 to 85 C, read at the other | 6 samples at tt | 0.464 mV | 0.75 mV |
+| Comparator residual, the same | 6 samples at tt | 0.704 mV (tt sample 4) | 0.75 mV |
+| Supply current | tt, 20 mV tone, IBIAS included | 343 uA | 800 uA |
 | Current drawn from VREF | | 0.042 uA | 0.2 uA |
 | Model minus transistor level | 10 mV, 100 kHz (model) | -0.070 dB (ff_hot) | ±0.3 dB |
 
-Two comparator rows miss. One sample's trim ended 5.4 mV off, and the comparator's trim step
-drifts by about 0.1 mV a code over temperature, which matters when its offset lies far from
-mid-scale. Both stand as open items of the sign-off.
+Every binding row is met. The comparator's residual after a trim at the other end of the
+temperature range is the row with the least margin (0.704 of 0.75 mV). Its trim step is a ratio
+of resistors times VREF and moves by 3 % over temperature, so what is left is the drift of its
+native offset.
 
 ![Level and level error against amplitude](level_vs_amplitude.png)
 
@@ -136,7 +139,7 @@ plot is the model's (parameters of the tt run). The step plot is the step bench'
 ## Threshold and level spread (model)
 
 The model in model/ takes its parameters from block simulations at each corner, inside the model
-bench of the CI run, and draws 1000 sets of offsets, mismatch and noise with seed 130
+bench of the CI run of bd83c38, and draws 1000 sets of offsets, mismatch and noise with seed 130
 (`python3 model/predict.py build/signoff/noosig/spec/model/CORNER/model_params.json`). Noise comes
 from .noise of the blocks and is an estimate, because ngspice's devices are silent in transient.
 
@@ -146,11 +149,11 @@ from .noise of the blocks and is an estimate, because ngspice's devices are sile
 | level at 3 mV, min / max (dB) | -0.289 / +0.266 | -0.381 / +0.184 | -0.295 / +0.303 |
 | level at 6 mV, sigma (dB) | 0.054 | 0.054 | 0.053 |
 | level at 10 mV, sigma (dB) | 0.037 | 0.037 | 0.037 |
-| deassert threshold, mean / sigma (dB re 6 mV) | +0.008 / 0.065 | +0.063 / 0.064 | +0.001 / 0.067 |
-| assert threshold, mean / sigma (mV peak) | 4.256 / 0.044 | 4.288 / 0.043 | 4.248 / 0.044 |
-| hysteresis, mean / sigma (dB) | 2.99 / 0.025 | 2.98 / 0.025 | 3.00 / 0.025 |
-| false-LOS margin at the threshold (dB) | 0.78 | 0.73 | 0.78 |
-| missed-LOS margin (dB) | 6.20 | 6.28 | 6.14 |
+| deassert threshold, mean / sigma (dB re 6 mV) | +0.008 / 0.066 | +0.063 / 0.066 | +0.001 / 0.066 |
+| assert threshold, mean / sigma (mV peak) | 4.256 / 0.044 | 4.288 / 0.045 | 4.248 / 0.043 |
+| hysteresis, mean / sigma (dB) | 2.99 / 0.026 | 2.98 / 0.026 | 3.00 / 0.024 |
+| false-LOS margin at the threshold (dB) | 0.78 | 0.73 | 0.79 |
+| missed-LOS margin (dB) | 6.19 | 6.27 | 6.15 |
 
 The false-LOS margin is the room between the worst draw's deassert threshold, plus three sigma of
 noise, and 1 dB above 6 mV. The missed-LOS margin is the room between the worst assert threshold
@@ -161,11 +164,10 @@ Beside the transistor runs the model agrees on the level. At 3 mV and tt it give
 of 80e6f6e). The model draws A1's offset, A2's native offset and the trim residual from the
 sigmas that those runs record, so this agreement is expected. On the thresholds the two differ.
 The model assumes that every trim ends within half a step plus the decision error, and its
-deassert sigma of 0.065 dB stands for a comparator residual of about 0.25 mV. The transistor
-runs of the comparator's offset mostly agree (at most 0.24 mV in 17 of 18 samples), but one
-sample ended 5.4 mV off, about 1.2 dB at the threshold, and the drift over temperature reaches
-1.39 mV, about 0.3 dB. Neither failure is in the model, so its threshold spread is optimistic
-until the comparator rows are met.
+deassert sigma of 0.066 dB stands for a comparator residual of about 0.25 mV. The transistor
+runs of the comparator's offset agree (at most 0.33 mV over 18 samples in the CI run of bd83c38).
+The drift over temperature, up to 0.70 mV or about 0.15 dB at the threshold, is not in the model,
+so its threshold spread holds for a trim at the operating temperature.
 
 ## Layout
 
@@ -181,8 +183,9 @@ filter, ladder, comparator and bias are not drawn yet.
 
 ## Cases outside the specification
 
-These ran with `make cases` (benches/cases/) on commit 80e6f6e, on the schematic with estimated
-wire loads, before the rectifier was drawn and before the comparator's mirror was widened. No row
+The overload, silence and missing-clock cases ran with `make cases` (benches/cases/) on commit
+80e6f6e, on the schematic with estimated wire loads, before the rectifier was drawn and before the
+comparator was redesigned. The slow crossing ran on the present comparator and ladder. No row
 judges them.
 
 **Overload.** A 10 mV tone steps to 200 mV peak for 300 us and back. GOUT then swings rail to rail

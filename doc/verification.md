@@ -113,12 +113,12 @@ offset from -2.84 to +2.07 mV (sigma 1.63 mV). Every seed lies inside 0.5 dB. Th
 
 ## Run time
 
-A clean-clone run of `.ci/run` on commit 92863c9 took 51 minutes on 8 cores: about 6 minutes for
-the drawn rectifier's configuration (its rect bench on the extracted core at three corners took
-287 s) and 43 minutes for the whole chain, whose benches took 2557 s. The extracted rectifier
-made the chain benches slower than on the schematic, and the model bench adds a chain run at each
-corner. This is over the 30 minutes that CI aims at. The run of 76e0b49, on the schematic, took 32
-minutes. The los bench still carries `minutes = 45` and comes first in the configuration.
+A clean-clone run of `.ci/run` on commit bd83c38 took 1914 s (32 minutes) on 8 cores. The drawn
+rectifier's configuration runs beside the whole chain's and took 352 s for its rect bench at
+three corners. The chain's benches took 1655 s, or 12,623 CPU seconds, of which offset 2774
+(18 runs), los 1450, level 1306, chain 1146, level_mismatch 1070 and model 1066. The run of
+92863c9, before the bench changes under Solver settings, took 51 minutes. The los bench still
+carries `minutes = 45` and comes first in the configuration.
 
 ## Definitions
 
