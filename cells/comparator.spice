@@ -18,7 +18,7 @@ XTP2 VTH CAL_N INPI VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Low-Vt devices keep the tail in saturation at 0.6 V input and 1.62 V, -40 C. The trim
 * current enters at the sources, so the input-referred step is 2 Iu Rs and does not depend on
 * the pair's gm. The pair's well sits on TAIL.
-XRS1 TAIL S1 VSS sky130_fd_pr__res_high_po w=2.85 l=35   $ 5 k as in A2, 0.5 mV step with Iu = 50 nA, 100 um2 for matching
+XRS1 TAIL S1 VSS sky130_fd_pr__res_high_po w=2.85 l=35   $ the size of A2's, a 0.52 mV step with Iu = 50 nA, 100 um2 for matching
 XRS2 TAIL S2 VSS sky130_fd_pr__res_high_po w=2.85 l=35   $ matches XRS1
 XM1 MO INPI S1 TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ moderate inversion, 40 um2 for 1.7 mV Vt sigma
 XM2 MD INN S2 TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ matches XM1
@@ -54,7 +54,8 @@ XM52 OUT2 MO VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58
 * output Schmitt trigger
 * OUT2 crosses slowly when LEVEL creeps past THR, and the ladder's tap switch then kicks THR by
 * about 10 mV against the decision for a few ns. A plain inverter toggled back on that kick and
-* LOS chattered. The trigger's 0.29 V of hysteresis at OUT2 is a few uV at the input.
+* LOS chattered. The trigger's 0.29 V of hysteresis at OUT2 reaches the input divided by the
+* comparator's gain.
 XHN1 SXN OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small gate load on OUT2
 XHN2 OUT3 OUT2 SXN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as XHN1
 XHN3 VDD OUT3 SXN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ feedback, sets the rising threshold near 1.05 V at tt

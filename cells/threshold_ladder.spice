@@ -35,7 +35,7 @@ XSP2 TAP SEL THR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 
 * THR hold capacitor
 * The select switches kick THR by about 16 mV for a few ns as they change over, against the
-* comparator's decision. Two pF cut the kick to a few mV and settle the new tap within 0.5 us.
+* comparator's decision. Two pF cut the kick to about 1 mV and settle the new tap within 0.5 us.
 XCT1 THR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, a unit of at most 30 um
 XCT2 THR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ second unit
 
