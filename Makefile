@@ -9,7 +9,7 @@ COSIM_TOP := noosig_cal_cosim
 # no negedge and would wait for the first clock. --x-initial-edge applies it at once.
 VERILATOR_FLAGS := --top-module $(COSIM_TOP) --x-initial-edge
 
-.PHONY: all sim lint test signoff-rectifier signoff-chain clean logic-bench reset-test flow crossings level-mismatch layout model-test cases datasheet
+.PHONY: all sim lint test signoff-rectifier signoff-chain clean logic-bench reset-test flow crossings level-mismatch layout model-test cases band datasheet
 
 SIGNOFF ?= signoff
 CONFIG := signoff/noosig.toml
@@ -28,7 +28,7 @@ build/$(COSIM_TOP).so: $(RTL)
 	test -f $@
 
 # whole chain at tt: calibration, level and LOS
-sim: all
+sim: all layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
 # Runs outside CI, recorded in doc/verification.md
@@ -38,21 +38,27 @@ CROSSING_BENCHES := gain pm_gain rect pm_rect pm_clamp a2_offset trim trim_drift
 JOBS ?= 4
 
 # each block's shortest bench at the crossings of the ranges, one sample each
-crossings: all
+crossings: all layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
 			--out build/signoff/crossings_$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; tail -n 4 build/crossings/$$0_$$1.log'
 
 # the whole chain at 3 mV over 20 mismatch seeds at tt
-level-mismatch: all
+level-mismatch: all layout
 	$(SIGNOFF) sim $(CONFIG) level_mismatch --corner tt --samples 20 --out build/signoff/level_mismatch
 
 # cases outside the specification's rows, for the datasheet
-cases: all
+cases: all layout
 	$(SIGNOFF) sim benches/cases.toml overload --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/case_overload
 	$(SIGNOFF) sim benches/cases.toml no_clock --corner tt --samples 0 --out build/signoff/case_no_clock
 	$(SIGNOFF) sim benches/cases.toml los_ramp --corner tt,ss_cold,ff_hot --samples 3 --out build/signoff/case_los_ramp
+	$(SIGNOFF) sim benches/cases.toml bias --corner tt,ss_cold,ff_hot --at ibias_ua=0.01 --out build/signoff/case_bias
+	$(SIGNOFF) sim benches/cases.toml thresholds --corner tt,ss_cold,ff_hot --at deassert_mv=3,20 --out build/signoff/case_thresholds
+
+# level at 50 and 500 kHz, 3 and 10 mV, at every corner
+band: all layout
+	$(SIGNOFF) sim benches/cases.toml band --corner tt,ss_cold,ff_hot --out build/signoff/case_band
 
 # datasheet plots from the last `make test` and the model's parameters of that run
 datasheet:

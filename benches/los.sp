@@ -22,9 +22,6 @@ run
 meas tran vsup find v(vdd) at=1m
 let vhalf = vsup/2
 meas tran ready_late find v(ready) at=0.92m
-if ready_late lt vhalf
-  echo "calibration did not end by 0.92 ms"
-end
 
 * the level lags the amplitude by the filter, about 0.06 dB at this rate, which we leave in
 meas tran t_deassert when v(los)=vhalf fall=1 from=0.92m
@@ -36,6 +33,14 @@ else
   let assert_db = -0.5 - 1.5*(t_assert - 2.8033m)*1e3
 end
 let hysteresis_db = deassert_db - assert_db
+
+* a calibration that has not ended leaves no thresholds to read, so every figure fails its row
+if ready_late lt vhalf
+  echo "calibration did not end by 0.92 ms, so every figure is set to fail its row"
+  let deassert_db = 99
+  let assert_db = 99
+  let hysteresis_db = 99
+end
 print deassert_db assert_db hysteresis_db
 .endc
 .end

@@ -1,13 +1,13 @@
 Noosig trim range and steps of the rectifier op-amp and the comparator at codes 0, 31, 32 and 63
 .include benches/inc/supplies.inc
 
-* both DACs get the same bench code: 0, 31, 32, 63 for 500 us each, 5 ns edges
-VC0 c0 0 PWL(0 0 500u 0 500.005u {vdd} 1000u {vdd} 1000.005u 0 1500u 0 1500.005u {vdd})
-VC1 c1 0 PWL(0 0 500u 0 500.005u {vdd} 1000u {vdd} 1000.005u 0 1500u 0 1500.005u {vdd})
-VC2 c2 0 PWL(0 0 500u 0 500.005u {vdd} 1000u {vdd} 1000.005u 0 1500u 0 1500.005u {vdd})
-VC3 c3 0 PWL(0 0 500u 0 500.005u {vdd} 1000u {vdd} 1000.005u 0 1500u 0 1500.005u {vdd})
-VC4 c4 0 PWL(0 0 500u 0 500.005u {vdd} 1000u {vdd} 1000.005u 0 1500u 0 1500.005u {vdd})
-VC5 c5 0 PWL(0 0 1000u 0 1000.005u {vdd})
+* both DACs get the same bench code: 0 until 350 us, then 31, 32 and 63 for 300 us each, 5 ns edges
+VC0 c0 0 PWL(0 0 350u 0 350.005u {vdd} 650u {vdd} 650.005u 0 950u 0 950.005u {vdd})
+VC1 c1 0 PWL(0 0 350u 0 350.005u {vdd} 650u {vdd} 650.005u 0 950u 0 950.005u {vdd})
+VC2 c2 0 PWL(0 0 350u 0 350.005u {vdd} 650u {vdd} 650.005u 0 950u 0 950.005u {vdd})
+VC3 c3 0 PWL(0 0 350u 0 350.005u {vdd} 650u {vdd} 650.005u 0 950u 0 950.005u {vdd})
+VC4 c4 0 PWL(0 0 350u 0 350.005u {vdd} 650u {vdd} 650.005u 0 950u 0 950.005u {vdd})
+VC5 c5 0 PWL(0 0 650u 0 650.005u {vdd})
 XB0 c0 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_1
 XB1 c1 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_1
 XB2 c2 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_1
@@ -20,35 +20,41 @@ XIC cal 0 0 vdrv vdrv cal_n sky130_fd_sc_hd__inv_1
 
 XBIAS ibias iba1 ibr ibrd ibc ibcd vdd 0 bias
 
+* no tone; without a source the tone network of supplies.inc floats and the operating point fails
+VTONE tone 0 0
+
 * rectifier closed loop with its input 40 mV below VREF, so MF conducts at both ends
 VGS gout_src 0 PWL(0 0 10u 0.36)
 RGS gout_src gout 2k
 XRECT gout out out vref aout aout cal cal_n d0 d1 d2 d3 d4 d5 half ibr ibrd vdd 0 rectifier
 XFILT out level 0 smoothing_filter
 
-* comparator against VTH, input ramped up and down through 1 kohm in every code
-BCMP cin_src 0 V = 0.4 + 6.3662*6m + pwl(time - floor(time/500u)*500u, 0,-30m, 50u,-30m, 250u,30m, 450u,-30m, 500u,-30m)
+* comparator against VTH, input ramped up and down through 1 kohm in every code, at 0.3 mV/us
+* from 20 mV below to 20 mV above VTH. Codes 0 and 63 trip about 16 mV from VTH, so the ramps
+* leave about 4 mV for a shifted trip. The periods start at 50 us, after the supply ramp.
+BCMP cin_src 0 V = 0.4 + 6.3662*6m
++ + pwl(time - 50u - floor((time - 50u)/300u)*300u, 0,-20m, 20u,-20m, 153.33u,20m, 286.67u,-20m, 300u,-20m)
 RCMP cin_src cin 1k
 XCOMP cin vth cmp cal cal_n vth vref d0 d1 d2 d3 d4 d5 half ibc ibcd vdd 0 comparator
 XLCMP cmp 0 0 vdrv vdrv cmp_n sky130_fd_sc_hd__inv_1
 
-.tran 50n 2m 0 50n
+.tran 50n 1.25m 0 50n
 .save v(vdd) v(out) v(vref) v(cin) v(vth) v(cmp)
 
 .control
 run
-meas tran vsup find v(vdd) at=400u
+meas tran vsup find v(vdd) at=300u
 let vhalf = vsup/2
 
 * rectifier: OUT - VREF = 40 mV + 2 Vos
-meas tran o0 avg v(out) from=400u to=450u
-meas tran f0 avg v(vref) from=400u to=450u
-meas tran o31 avg v(out) from=900u to=950u
-meas tran f31 avg v(vref) from=900u to=950u
-meas tran o32 avg v(out) from=1400u to=1450u
-meas tran f32 avg v(vref) from=1400u to=1450u
-meas tran o63 avg v(out) from=1900u to=1950u
-meas tran f63 avg v(vref) from=1900u to=1950u
+meas tran o0 avg v(out) from=290u to=340u
+meas tran f0 avg v(vref) from=290u to=340u
+meas tran o31 avg v(out) from=590u to=640u
+meas tran f31 avg v(vref) from=590u to=640u
+meas tran o32 avg v(out) from=890u to=940u
+meas tran f32 avg v(vref) from=890u to=940u
+meas tran o63 avg v(out) from=1190u to=1240u
+meas tran f63 avg v(vref) from=1190u to=1240u
 let rv0 = (o0 - f0 - 40m)/2
 let rv31 = (o31 - f31 - 40m)/2
 let rv32 = (o32 - f32 - 40m)/2
@@ -57,14 +63,14 @@ let rect_range_mv = (rv63 - rv0)/2*1000
 let rect_step_mv = (rv32 - rv31)*1000
 
 * comparator: offset = VTH - INP at the trip, mean of the rising and falling trips
-meas tran tu0 when v(cmp)=vhalf rise=1 from=50u to=250u
-meas tran td0 when v(cmp)=vhalf fall=1 from=250u to=450u
-meas tran tu31 when v(cmp)=vhalf rise=1 from=550u to=750u
-meas tran td31 when v(cmp)=vhalf fall=1 from=750u to=950u
-meas tran tu32 when v(cmp)=vhalf rise=1 from=1050u to=1250u
-meas tran td32 when v(cmp)=vhalf fall=1 from=1250u to=1450u
-meas tran tu63 when v(cmp)=vhalf rise=1 from=1550u to=1750u
-meas tran td63 when v(cmp)=vhalf fall=1 from=1750u to=1950u
+meas tran tu0 when v(cmp)=vhalf rise=1 from=70u to=250u
+meas tran td0 when v(cmp)=vhalf fall=1 from=203.33u to=350u
+meas tran tu31 when v(cmp)=vhalf rise=1 from=370u to=550u
+meas tran td31 when v(cmp)=vhalf fall=1 from=503.33u to=650u
+meas tran tu32 when v(cmp)=vhalf rise=1 from=670u to=850u
+meas tran td32 when v(cmp)=vhalf fall=1 from=803.33u to=950u
+meas tran tu63 when v(cmp)=vhalf rise=1 from=970u to=1150u
+meas tran td63 when v(cmp)=vhalf fall=1 from=1103.33u to=1250u
 meas tran iu0 find v(cin) at=$&tu0
 meas tran id0 find v(cin) at=$&td0
 meas tran iu31 find v(cin) at=$&tu31
@@ -73,7 +79,7 @@ meas tran iu32 find v(cin) at=$&tu32
 meas tran id32 find v(cin) at=$&td32
 meas tran iu63 find v(cin) at=$&tu63
 meas tran id63 find v(cin) at=$&td63
-meas tran vt avg v(vth) from=50u to=1950u
+meas tran vt avg v(vth) from=50u to=1250u
 let cv0 = vt - (iu0 + id0)/2
 let cv31 = vt - (iu31 + id31)/2
 let cv32 = vt - (iu32 + id32)/2

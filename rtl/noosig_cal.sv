@@ -155,7 +155,9 @@ module noosig_cal (
         end
     end
 
-    // LOS must follow the comparator without a clock once ready is high.
-    assign los = !(ready && comp_sign);
+    // LOS must follow the comparator without a clock once ready is high. A trim that ended at
+    // a code limit may have left the detector unusable (a missing bias current does this), so
+    // LOS then stays high rather than report a tone that cannot be trusted.
+    assign los = !(ready && !cal_fault && comp_sign);
 
 endmodule

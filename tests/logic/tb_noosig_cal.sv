@@ -148,6 +148,7 @@ module tb_noosig_cal;
         logic       in_rect;
         logic       in_comp;
         logic       want_ready;
+        logic       want_fault;
         logic [5:0] want_rect;
         logic [5:0] want_comp;
 
@@ -170,9 +171,10 @@ module tb_noosig_cal;
         expect_bit("comp_half", comp_half, in_comp);
         expect_code("comp_code", comp_code, want_comp);
         expect_bit("ready", ready, want_ready);
-        expect_bit("cal_fault", cal_fault, (edges >= CompStart && at_end(rect_final))
-                                        || (edges >= BlankStart && at_end(comp_final)));
-        expect_bit("los", los, !(want_ready && comp_input > 0.0));
+        want_fault = (edges >= CompStart && at_end(rect_final))
+                  || (edges >= BlankStart && at_end(comp_final));
+        expect_bit("cal_fault", cal_fault, want_fault);
+        expect_bit("los", los, !(want_ready && !want_fault && comp_input > 0.0));
     endtask
 
     // Final code against the offset alone
@@ -194,20 +196,22 @@ module tb_noosig_cal;
     real los_steps [6] = '{3.0, -3.0, 0.3, -0.3, 8.0, -8.0};
 
     task automatic check_los_unclocked();
-        real residual;
-        int  frozen;
+        real  residual;
+        int   frozen;
+        logic faulted;
 
         @(negedge clk);
         clk_run = 1'b0;
         #600;
         frozen = edges;
         residual = comp_offset + dac_mv(comp_code, comp_half, comp_step);
+        faulted = at_end(rect_final) || at_end(comp_final);
 
         foreach (los_steps[i]) begin
             level_mv = ThresholdMv - residual + los_steps[i];
             #10;
-            expect_bit("unclocked los model", los, !(los_steps[i] > 0.0));
-            expect_bit("unclocked los comp_sign", los, !comp_sign);
+            expect_bit("unclocked los model", los, faulted || !(los_steps[i] > 0.0));
+            expect_bit("unclocked los comp_sign", los, faulted || !comp_sign);
             #2000;
         end
 

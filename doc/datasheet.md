@@ -36,13 +36,13 @@ step is a ratio of resistors times VREF and holds over temperature.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | input | tone, 50 to 500 kHz, 2 to 20 mV peak, AC coupled on chip |
-| VREF | input | 0.4 V reference, gates only, at most 0.2 uA drawn |
-| VTH | input | deassert threshold, VREF + 6.366 x Vpk |
+| VREF | input | 0.4 V reference, gates and the ladder's foot, at most 0.2 uA drawn |
+| VTH | input | deassert threshold, VREF + 6.366 x Vpk, from 19.1 to 127.3 mV above VREF (3 to 20 mV peak) |
 | IBIAS | input | 10 uA into the IP |
 | CLK | input | 1 MHz calibration clock, needed only until READY |
 | RST_N | input | power-on reset, active low, asynchronous assertion |
 | LEVEL | output | VREF + 6.366 x Vpk, output resistance about 1 Mohm, load a gate and 2 pF |
-| LOS | output | high while the tone is lost, and from reset until READY |
+| LOS | output | high while the tone is lost, from reset until READY, and while CAL_FAULT is high |
 | READY | output | calibration ended and blanking over |
 | CAL_FAULT | output | a trim ended at code 0 or 63 |
 
@@ -81,7 +81,12 @@ from A2's trim, READY rises and LOS starts to follow the tone.
 In every chain bench RST_N is released at 50 us and READY rises at 0.756 ms. LOS is high from
 reset until READY. The clock may stop once READY is high, since the logic is then idle and LOS
 needs no clock. CAL_FAULT rises if either final code is 0 or 63, which means that the offset may
-lie outside the trim range. The codes are held until the next reset.
+lie outside the trim range. The codes are held until the next reset. While CAL_FAULT is high LOS
+stays high whatever the tone, because a trim at a code limit means that the detector may not be
+working at all. A missing bias current is the common cause: with 10 nA in place of 10 uA on IBIAS
+both searches run to a limit, and LEVEL then reads a 3 mV tone as 150 to 310 mV (see Cases). A
+part whose own offset lies beyond a trim range reads as lost in the same way, which the
+supervisory channel treats as a fault rather than as a false tone.
 
 ## Setting the threshold
 
@@ -92,8 +97,16 @@ VTH − VREF = 6.366 × Vdeassert
 where Vdeassert is the tone's peak amplitude at IN. While LOS is low the comparator sees a tap
 at 0.708 of VTH − VREF, so LOS asserts 3 dB lower. For example, to clear LOS above 6 mV peak,
 set VTH = 0.4 + 0.0382 = 0.4382 V. LOS then asserts when the tone falls below 4.25 mV peak. The
-specification's threshold of 6 mV is the one that the benches run. VTH drives a 1 Mohm ladder,
-so its source must carry about 40 nA.
+specification's threshold of 6 mV is the one that the benches run.
+
+VTH drives a 1 Mohm ladder whose foot is VREF, so about 38 nA at the 6 mV setting flows from the
+VTH source through the ladder into the VREF source. Both source resistances therefore subtract
+from the threshold: the error is (R_VTH + R_VREF) / 1 Mohm of the setting, so 5 kohm in all
+moves both thresholds by 0.04 dB (0.05 dB at the low resistor corner), and a 100 kohm divider on
+VTH would move them by 10 %, about -0.9 dB. The benches drive both pins through 1 kohm. VTH − VREF
+must stay between 19.1 and 127.3 mV, the settings for 3 and 20 mV peak. Below that the assert
+threshold comes down towards the level in silence, which is set by A1's and A2's offsets, and
+with VTH equal to VREF, LOS stays low in silence and with a tone alike.
 
 ## Performance
 

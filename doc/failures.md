@@ -24,6 +24,13 @@ without changing the results.
 **A comparison in the control language wrote a file.** In a `let`, `>` is an output redirect,
 so `let x = a > b` created a file and left x unset. Benches use `gt` and `lt`.
 
+**LOS reported a tone when the IP was unbiased.** With 10 nA on IBIAS in place of 10 uA both
+searches ran to a code limit and CAL_FAULT rose, and LEVEL - VREF then sat at 315 mV at tt and
+153 mV at ss_cold in silence (7.8 mV at ff_hot), so LOS fell at READY and stayed low with or
+without a tone (benches/cases/bias.sp, `--at ibias_ua=0.01`). LOS is now held high while
+CAL_FAULT is high, and the same case keeps LOS high from READY on at all three corners. The
+logic bench checks LOS in its cases whose offsets lie beyond the trim range.
+
 ## Op-amps, gain stage and rectifier
 
 **A standard PMOS pair could not sit at 0.4 V.** pfet_01v8 has a threshold of about 1.0 V
@@ -217,6 +224,33 @@ little margin.
 **A fault patch broke on a resized neighbour.** tests/faults/comp_dac_swapped.patch carried the
 comparator mirror's old sizes as context, so it no longer applied after the mirror was widened, and
 the fault check failed to run. Its context now holds only the lines next to the DAC instance.
+
+**The offset and trim benches had no operating point.** Neither drives a tone, so the tone
+network of benches/inc/supplies.inc (200 ohm to IN, 1 pF to ground) was left with a floating
+node. ngspice reported a singular matrix at IN, gmin and source stepping failed, and the run went
+on from its transient fallback, which can leave a latch or the Schmitt output half set. Both
+benches now ground the tone source, and the operating point converges at once at tt, ss_cold and
+ff_hot. The figures did not move: rect_mv by at most 0.1 uV in six samples at tt, and the trim
+ranges and steps not at all.
+
+**A late calibration still printed passing figures.** The level, step, los, idd and offset
+benches echoed "calibration did not end" when READY was low at their check, and then printed
+figures measured on an untrimmed chain, which could pass their rows. Each now sets its figures to
+values outside its rows (99 dB, 9999 us, 9999 uA, 99 mV and -1 edges) when READY is late. A step
+bench with the clock stopped after 400 cycles (`--at nclk=400`, tt) printed 9999 for both times,
+and signoff judged both rows not measured, because the LOS edges they time never came.
+
+**The comparator's residual read a one-sided trip.** The offset bench took comp_mv from the first
+rise of CMP on a 20 mV/ms ramp. The comparator's delay and its Schmitt output shift that trip one
+way, so a positive residual read small and a negative one large. A static trip found by bisection
+had been +0.231 mV at tt against +0.331 mV on the ramp (comparator at code 32). The bench now
+ramps LEVEL back down across the tap after the rise and takes the mean of the two trips. In six
+samples at tt the falling trip read 0.142 to 0.155 mV above the rising one, and the worst
+residual moved from 0.235 mV (sample 4, one-sided) to 0.231 mV (sample 5).
+
+**`make sim` failed in a fresh clone.** The chain simulates the drawn rectifier, but the sim target
+did not draw it, so signoff stopped on the missing GDS. sim, cases, crossings and level-mismatch
+now depend on the layout target.
 
 ## Layout
 

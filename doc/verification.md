@@ -36,6 +36,20 @@ ss_cold), 0.0004 dB in the LOS thresholds, 0.04 us in the LOS times, 2 uV in the
 in the gain at 500 kHz (the old figure was low because of the DC), and 0.0065 mV in the 500 kHz
 dead shift. Over 38 old and new run pairs the CPU time fell from 15,481 s to 5,834 s.
 
+## Time steps at the band edge and in the trim bench
+
+The level bench holds its 3 mV tone at 500 kHz for 250 us with the same 100 ns step limit as the
+rest of the run, which is 20 points a period. Rerun up to the end of that window with a 20 ns
+limit (tt, schematic with the extracted rectifier), err_3mv_500k_db moved from -0.2014 to
+-0.1979 dB and the 100 kHz figures by less than 0.001 dB.
+
+The trim bench holds each code for 300 us instead of 500 us and ramps the comparator over
++-20 mV instead of +-30 mV, at the same 0.3 mV/us and 50 ns step limit, which cut its CPU time by
+about 45 %. The ranges moved by at most 0.002 mV at the three corners. The comparator's step at
+one code moved by up to 0.03 mV (0.504 to 0.534 mV at ss_cold), and a run of the new bench with a
+10 ns limit read 0.516 mV there, so the step carries about 0.02 mV of time-step error at 50 ns.
+The ranges, which the rows judge, are differences of trips 16 mV apart and do not show it.
+
 ## Clock and calibration
 
 The calibration takes 704 cycles of the 1 MHz clock after the reset synchroniser has released
@@ -53,7 +67,10 @@ state, stepped from 20 mV beyond the decision point to 0.1 mV on the other side,
 adds two cycles, so 64 cycles leave about 20 us. The comparator settles in a few microseconds and
 keeps 29 of its 32 cycles before the synchronised sign is taken. The blanking only has to cover
 LEVEL's decay after A2's last trial, which may have charged Cf towards 1 V through MF, and the
-comparator's search and the blanking together give it 320 us, more than 8 time constants.
+comparator's search and the blanking together give it 320 us. That is 8.4 time constants at tt
+but only about 6.4 at ss_cold, where the assert times put tau near 50 us. From the 0.6 V that a
+trial can leave on Cf, 6.4 time constants still bring LEVEL - VREF to about 1 mV at READY, far
+below the 27 mV assert threshold, and the level bench's first window opens 264 us after READY.
 
 ## Crossings
 
@@ -125,11 +142,13 @@ carries `minutes = 45` and comes first in the configuration.
 | Figure | Definition |
 |---|---|
 | level err_Nmv_db | 20 log of the mean of LEVEL - VREF over 10 periods, after at least 300 us at that amplitude, over 6.3662 x Vpk |
+| level err_3mv_500k_db | the same at 3 mV and 500 kHz, over 25 periods after 200 us at 500 kHz, which follow 400 us at 3 mV and 100 kHz |
 | deassert_db, hysteresis_db | tone amplitude in dB re 6 mV peak where LOS falls on a 1.5 dB/ms rising ramp, and its difference from where LOS rises on the falling ramp. The filter's lag of about 0.06 dB each way is left in. |
 | assert_us, deassert_us | time from the amplitude step to the LOS edge at VDD/2 |
 | rect_mv | A2's residual, (OUT - VREF - (VREF - GOUT)) / 2 with GOUT 5 mV below VREF, read before READY once A2's search is over |
-| comp_mv | THR - LEVEL where CMP first rises on a slow ramp of LEVEL across VTH |
+| comp_mv | the mean of THR - LEVEL where CMP rises on a 20 mV/ms ramp of LEVEL up across VTH and where it falls on a -20 mV/ms ramp down across the tap, in magnitude |
 | rect_range_mv, comp_range_mv | half the offset span from code 0 to code 63, with HALF = 0 |
+| comp_edges, comp_edges_fall | edges of CMP on the offset bench's rising ramp across VTH and on its falling ramp across the tap |
 | phase_margin_deg (pm_clamp) | the clamp loop broken at CSENSE (Tian), MF off, input 30 and 200 mV above VREF, the worse point |
 | dead_shift_mv | mean of abs(GOUT - VREF) less the mean of OUT - VREF, 100 kHz, the worse of 30 and 200 mV |
 | total_ua | mean current from VDD over 100 us after READY, plus the 10 uA of IBIAS |
