@@ -66,4 +66,26 @@ XMC2 VSS VREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 XMD GATE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low-Vt diode above the dead zone, keeps GATE low so XMC1 stays saturated at ff_hot
 XMJ MILLER GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 3.5x XMD, sinks up to 35 uA against the 24 uA the first stage can push
 XS3 GATE CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ minimum switch, only has to hold GATE down
+
+* recovery boost
+* While MF is off the main loop is open, so current drawn from the Miller node costs no phase
+* margin. Once GOUT falls below VREF, XMBJ pulls the Miller node down and AOUT climbs from the
+* clamp to MF's turn-on several times faster than the first stage alone would move it. XMQS ends
+* the boost as WREP nears VREF, before MF conducts, so the boost never acts in the closed loop.
+XMBT BTAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 uA tail, small enough that XMQS ends the boost in time at 200 mV
+XMBI1 BG GOUT BTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ senses GOUT and leaves INN unloaded, wide for weak inversion
+XMBI2 BM VREF BTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ matched to XMBI1
+XMBM BM BM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode of the VREF side
+XMBN BG BM VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98   $ 1.1x, a dead zone of a few mV so the boost stays off above VREF
+XMBD BG BG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ standard Vt, so BG starts high enough to keep XMBN saturated
+XMBJ MILLER BG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10x XMBD, up to 40 uA, more lets AOUT overshoot at 200 mV in the drawn core
+XS4 BG CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ boost off during trim
+
+* boost gate, the replica's source against VREF
+XMQT QTAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 uA tail
+XMQ1 VSS WREP QTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58   $ conducts while MF is off, small to keep WREP light for the clamp loop
+XMQ2 QD VREF QTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 3.6x XMQ1, so the boost ends before MF conducts, 3x lets AOUT overshoot at ss_cold
+XMQD QD QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ short diode, so the gate acts within a few ns
+XMQZ QD CBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.5 uA dead zone keeps XMQS off while the clamp holds
+XMQS BG QD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 6x XMQD, up to 21 uA, empties BG quickly and holds the boost off while MF conducts
 .ends rectifier

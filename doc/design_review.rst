@@ -119,8 +119,8 @@ it. The third is fixed.
      - If LOS were registered, a system that stops CLK after READY would leave LOS and the tap
        select frozen, so a lost tone would never raise LOS.
      - functional fault
-     - LOS is the combinational !(READY and CMP), so it needs no clock after READY. The tap
-       select follows LOS.
+     - LOS is the combinational !(READY and not CAL_FAULT and CMP), so it needs no clock after
+       READY. The tap select follows LOS.
      - step bench, which stops CLK before the steps (assert_time, deassert_time)
 
 Review of the first landing
@@ -168,9 +168,11 @@ about it and the run or row that now shows it.
      - level rows in use
      - The suggested fix holds for A2: its DAC current enters at the pair's sources, where the step
        is 2 Iu Rs whatever the pair's gm, and a small loop holds VREF across a 400 kohm
-       res_high_po so that Iu follows a resistor of the same kind. A2's drift is at most
-       0.60 mV. The comparator still trims into its mirror, and its own offset moves with
-       temperature at ff (1.21 mV in one sample), so comp_drift stays open.
+       res_high_po so that Iu follows a resistor of the same kind. The comparator now has the
+       same arrangement: its DAC enters at its pair's sources across 5 kohm, with Iu from a
+       VREF-over-resistor loop of its own, so its step is a resistor ratio times VREF (0.510 to
+       0.525 mV from -40 to 85 C at tt). Both drift rows are met, and what remains of the
+       comparator's drift is its native offset's own.
      - project rows rect_drift and comp_drift (trim_drift bench: trim at -40 C, read at 85 C,
        and the reverse, 6 samples at every corner, at most 0.75 mV)
    * - R4
@@ -225,3 +227,92 @@ about it and the run or row that now shows it.
        release. The flow times rst_n like the signs, with a 5 ns bound into the synchroniser.
      - logic bench (schedule checked from the third edge, and releases 1 ps either side of a
        rising edge), reset test, flow rows
+
+Review of the second landing
+----------------------------
+
+The netlists and benches of the second landing were read again as a design review, and the cases
+that CI does not run were simulated: a fresh clone's `make sim`, the comparator at a static trip
+against the offset bench's ramp, and the IP with its bias current missing. A clean-clone CI run
+of that landing took 27 minutes and 11,343 CPU seconds. The table keeps each finding with what
+was done about it and the run or row that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - CI took 27 minutes and 11,343 CPU seconds on 8 cores, which leaves no room for new rows
+       within 30 minutes and 12,000 CPU seconds, or for a machine with 2 cores within CI's
+       120 minutes.
+     - CI time
+     - S1_FIX
+     - the run time of the clean-clone CI run in doc/verification.md
+   * - S2
+     - comp_drift read 0.704 mV against 0.75 mV (tt, sample 4), the thinnest margin in the design.
+     - margin
+     - S2_FIX
+     - project row comp_drift (trim_drift bench, 6 samples at every corner)
+   * - S3
+     - The offset and trim benches reached their operating point only through ngspice's
+       transient fallback, which can leave a latch or the Schmitt output half set. Neither drives
+       a tone, so the tone network of the bench supplies floated.
+     - a figure that may rest on an unsettled state
+     - Both benches ground the tone source, and the operating point converges at once at every
+       corner. rect_mv moved by at most 0.1 uV, and the trim figures not at all.
+     - offset and trim benches, whose logs show no stepping
+   * - S4
+     - The level and step benches only echoed "calibration did not end" when READY was late, and
+       still printed figures that could pass.
+     - a check that could pass without running
+     - Every chain bench with such a check (level, step, los, idd, offset) sets its figures outside
+       its rows when READY is late.
+     - a recorded step bench with the clock stopped at 400 cycles (tt): both times 9999 us, both
+       rows not measured
+   * - S5
+     - In a fresh clone `make sim` stopped on the missing GDS of the drawn rectifier.
+     - the README's main command fails
+     - sim, cases, crossings and level-mismatch depend on the layout target.
+     - `make sim` in a fresh clone (doc/verification.md)
+   * - S6
+     - The offset bench read the comparator's trip at the first rise of CMP on a 20 mV/ms ramp,
+       where its delay adds a one-sided shift (+0.331 mV on the ramp against +0.231 mV static at
+       tt, code 32). A residual of -0.85 mV would have read about 0.72 mV and passed.
+     - a measurement biased towards passing
+     - The bench ramps LEVEL up across VTH and then down across the tap, and comp_mv is the mean
+       of the two trips. In six samples at tt the two differ by 0.142 to 0.155 mV, the delay and
+       hysteresis that the mean removes. trim_drift already bisects a static trip.
+     - locked row comp_offset, project rows comp_single_edge and comp_single_edge_fall
+   * - S7
+     - The level rows run at 100 kHz only, and nothing bounds the level at the 500 kHz band edge,
+       where the dead shift at ss_cold (1.42 mV) alone costs -0.67 dB at 3 mV.
+     - a band edge without a row
+     - S7_FIX
+     - project row level_3mv_500k (level bench, every corner), and `make band` for 50 and
+       500 kHz at 3 and 10 mV outside CI
+   * - S8
+     - The verification notes said that the comparator's search and the blanking give LEVEL more
+       than 8 time constants to recover after A2's last trial. At ss_cold tau is near 50 us, so
+       the 320 us are about 6.4 tau.
+     - a false statement
+     - The sentence now gives 8.4 tau at tt and 6.4 at ss_cold, which still bring LEVEL within
+       about 1 mV of rest at READY. The blanking stays at 128 cycles.
+     - doc/verification.md, Clock and calibration
+   * - S9
+     - With IBIAS at 10 nA the calibration ended with CAL_FAULT high, and LOS then fell at READY,
+       because LEVEL - VREF sat at 315 mV at tt and 153 mV at ss_cold in silence.
+     - a tone reported by a detector that cannot be trusted
+     - LOS is held high while CAL_FAULT is high (rtl/noosig_cal.sv), and the datasheet says so.
+     - logic bench (LOS checked in its out-of-range cases), benches/cases/bias.sp at three
+       corners, recorded in the datasheet
+   * - S10
+     - The R3 row above still said that the comparator trims into its mirror and that comp_drift
+       stays open.
+     - stale text
+     - The R3 row is rewritten for the present comparator.
+     - this table

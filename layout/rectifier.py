@@ -56,6 +56,21 @@ SIZES = {
     "XMC2": ("pfet_01v8_lvt", 4, 0.5, 2),
     "XMD": ("nfet_01v8_lvt", 2, 0.5, 1),
     "XMJ": ("nfet_01v8_lvt", 7, 0.5, 2),
+    # recovery boost and its gate
+    "XMBT": ("pfet_01v8_lvt", 2, 1, 1),
+    "XMBI1": ("pfet_01v8_lvt", 16, 0.5, 4),
+    "XMBI2": ("pfet_01v8_lvt", 16, 0.5, 4),
+    "XMBM": ("nfet_01v8", 2, 1, 1),
+    "XMBN": ("nfet_01v8", 2.2, 1, 1),
+    "XMBD": ("nfet_01v8", 1, 0.5, 1),
+    "XMBJ": ("nfet_01v8", 10, 0.5, 2),
+    "XMQT": ("pfet_01v8_lvt", 2, 1, 1),
+    "XMQ1": ("pfet_01v8_lvt", 2.5, 0.5, 1),
+    "XMQ2": ("pfet_01v8_lvt", 9, 0.5, 2),
+    "XMQD": ("nfet_01v8", 0.5, 0.5, 1),
+    "XMQZ": ("nfet_01v8", 1, 1, 1),
+    "XMQS": ("nfet_01v8", 3, 0.5, 1),
+    "XS4": ("nfet_01v8", 0.5, 0.15, 1),
     # A2
     "XA2.XMB0": ("pfet_01v8_lvt", 5, 1, 1),
     "XA2.XMB1": ("pfet_01v8_lvt", 1.2, 1, 1),
@@ -142,6 +157,20 @@ NETS = {
     "XMC2": ("VSS", "VREF", "CTAIL"),
     "XMD": ("GATE", "GATE", "VSS"),
     "XMJ": ("MILLER", "GATE", "VSS"),
+    "XMBT": ("BTAIL", "IB", "VDD"),
+    "XMBI1": ("BG", "GOUT", "BTAIL"),
+    "XMBI2": ("BM", "VREF", "BTAIL"),
+    "XMBM": ("BM", "BM", "VSS"),
+    "XMBN": ("BG", "BM", "VSS"),
+    "XMBD": ("BG", "BG", "VSS"),
+    "XMBJ": ("MILLER", "BG", "VSS"),
+    "XMQT": ("QTAIL", "IB", "VDD"),
+    "XMQ1": ("VSS", "WREP", "QTAIL"),
+    "XMQ2": ("QD", "VREF", "QTAIL"),
+    "XMQD": ("QD", "QD", "VSS"),
+    "XMQZ": ("QD", "CBN", "VSS"),
+    "XMQS": ("BG", "QD", "VSS"),
+    "XS4": ("BG", "CAL", "VSS"),
     "XA2.XMB0": ("IB", "IB", "VDD"),
     "XA2.XMB1": ("VBN", "IB", "VDD"),
     "XA2.XMN0": ("VBN", "VBN", "NBR"),
@@ -433,14 +462,17 @@ def floorplan():
             + matched("XA2.XMN3", "XA2.XMN4", "ABBA", "VSS")
             + matched("XA2.XMN5", "XA2.XMN6", "ABBA", "VSS") + fingers("XA2.XMN12")
             + fingers("XS3") + fingers("XMD") + fingers("XMNS2") + fingers("XMNR") + fingers("XMNS1")
-            + fingers("XMJ") + fingers("XA2.XMN0") + fingers("XA2.XMNC")
+            + fingers("XMJ") + fingers("XMBJ") + fingers("XA2.XMN0") + fingers("XA2.XMNC")
             + ["GAP"] + fingers("XMF") + fingers("XMR") + ["GAP"]
-            + matched("XMV3", "XMV4", "AB", "VSS") + matched("XMV8", "XMV9", "AB", "VSS") + fingers("XMV5"))
+            + matched("XMV3", "XMV4", "AB", "VSS") + matched("XMV8", "XMV9", "AB", "VSS") + fingers("XMV5")
+            + fingers("XMBD") + fingers("XS4") + matched("XMBM", "XMBN", "AB", "VSS")
+            + fingers("XMQS") + fingers("XMQD") + fingers("XMQZ"))
     pmos = (matched("XA2.XMP7", "XA2.XMP8", "ABBA", "VDD")
             + matched("XA2.XMP9", "XA2.XMP10", "ABBAABBAABBAABBA", "VDD") + fingers("XA2.XMP11")
             + fingers("XA2.XMB0") + fingers("XA2.XMB1") + fingers("XA2.XMB2") + fingers("XA2.XMT")
             + fingers("XMPT") + fingers("XMPN") + fingers("XMVB") + fingers("XMVT")
-            + [dummy("XMV6", "VDD")] + fingers("XMV6") + fingers("XMV7") + fingers("XMPO") + [dummy("XMV6", "VDD")])
+            + [dummy("XMV6", "VDD")] + fingers("XMV6") + fingers("XMV7") + fingers("XMPO") + [dummy("XMV6", "VDD")]
+            + fingers("XMBT") + fingers("XMQT"))
     switches = []
     for bit in "012345H":
         switches += fingers(f"XDAC.XSP{bit}") + fingers(f"XDAC.XSN{bit}")
@@ -450,7 +482,11 @@ def floorplan():
         {"groups": [{"ring": ("n", "VDD"), "devices": pmos}, {"ring": ("n", "VDD"), "devices": switches}]},
         {"groups": [{"ring": ("n", "TAIL"), "devices": matched("XA2.XMI1", "XA2.XMI2", "ABBAABBAABBAABBA", "TAIL")},
                     {"ring": ("n", "CTAIL"), "devices": matched("XMC1", "XMC2", "ABBA", "CTAIL")},
-                    {"ring": ("n", "VTAIL"), "devices": matched("XMV1", "XMV2", "AB", "VTAIL")}]},
+                    {"ring": ("n", "VTAIL"), "devices": matched("XMV1", "XMV2", "AB", "VTAIL")},
+                    # The boost pairs sit here, not in the PMOS row, where their VREF gates would
+                    # make VREF a net of both sides of the channel below and cross VDD's stubs.
+                    {"ring": ("n", "VDD"), "devices": matched("XMBI1", "XMBI2", "ABBAABBA", "BTAIL")},
+                    {"ring": ("n", "VDD"), "devices": matched("XMQ1", "XMQ2", "BAB", "QTAIL")}]},
     ]
     dac = dac_array()
     dac[0]["below"] = 3.0

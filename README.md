@@ -106,12 +106,12 @@ Whole chain (`signoff/noosig.toml`):
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | input | tone, 50 to 500 kHz, 2 to 20 mV peak, AC coupled on chip |
 | VREF | input | 0.4 V reference, gates only |
-| VTH | input | deassert threshold, VREF + 6.366 x Vpk |
+| VTH | input | deassert threshold, VREF + 6.366 x Vpk, 19.1 to 127.3 mV above VREF |
 | IBIAS | input | 10 uA into the IP |
 | CLK | input | 1 MHz calibration clock, needed only until READY |
 | RST_N | input | power-on reset, active low |
 | LEVEL | output | VREF + 6.366 x Vpk, output resistance about 1 Mohm, load a gate |
-| LOS | output | high while the tone is lost, and from reset until READY |
+| LOS | output | high while the tone is lost, from reset until READY, and while CAL_FAULT is high |
 | READY | output | calibration ended and blanking over |
 | CAL_FAULT | output | a trim ended at code 0 or 63 |
 
@@ -130,7 +130,8 @@ row) and `signoff run signoff/noosig.toml`, which runs all of the above on the w
 the extracted rectifier. The two runs share the cores. The rectifier's report is printed whole
 when it ends, and the chain's verdict is the last line. Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of `benches/crossings.toml`, `make level-mismatch` the level at 3 mV over 20 mismatch
-seeds, `make cases` the overload, silence and missing-clock cases, and `make datasheet` draws the
+seeds, `make cases` the overload, silence, missing-clock, missing-bias and threshold-setting cases,
+`make band` the level at 50 and 500 kHz at every corner, and `make datasheet` draws the
 datasheet's plots from the last `make test`. Their results are in doc/verification.md and
 doc/datasheet.md.
 

@@ -225,6 +225,27 @@ changed exactly once each way, and the select switches lifted THR by at most 0.8
 1.28 mV. Before the comparator's Schmitt trigger and the 2 pF on THR, the same kind of ramp made
 LOS toggle some two thousand times at the crossing.
 
+**Missing bias.** benches/cases/bias.sp runs the calibration, 260 us of silence and then a 3 mV
+tone with 10 nA on IBIAS in place of 10 uA (`make cases`, circuits of 3a4a51d, rectifier
+extracted). The sequencer still runs on the clock and READY rises at 756 us, but both searches
+end at a limit, so CAL_FAULT rises and LOS stays high throughout.
+
+| Corner | CAL_FAULT | LOS after READY | LEVEL − VREF in silence (mV) | with 3 mV (mV) |
+|---|---|---|---|---|
+| tt | high | high | 315.1 | 307.0 |
+| ss_cold | high | high | 153.0 | 146.2 |
+| ff_hot | high | high | 7.8 | 7.8 |
+
+Before LOS was tied to CAL_FAULT the same runs let LOS fall at READY at tt and ss_cold, in
+silence, because LEVEL sat far above the threshold.
+
+**Threshold at the ends of its range.** benches/cases/thresholds.sp sets VTH − VREF for a deassert
+point of 3 and of 20 mV peak (`--at deassert_mv=3,20`), then runs silence, a tone 1.6 dB above
+the deassert point and one 4.4 dB below it, 1.4 dB under the assert point (circuits of 3a4a51d,
+rectifier extracted). At tt, ss_cold and ff_hot, with both settings, LOS stayed high in silence,
+fell with the louder tone and rose with the quieter one. LEVEL − VREF in silence read 0.54 mV at
+tt and ss_cold and 0.91 mV at ff_hot, far below the 13.5 mV assert threshold of the 3 mV setting.
+
 **Missing clock.** With no CLK edge after RST_N is released, the sequencer never leaves reset:
 READY stays low, LOS stays high and CAL_FAULT stays low (tt). The DACs sit at mid-scale, and
 LEVEL still follows the tone untrimmed (63.85 mV for a 10 mV tone, 0.02 dB from ideal in this

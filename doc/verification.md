@@ -137,6 +137,12 @@ three corners. The chain's benches took 1655 s, or 12,623 CPU seconds, of which 
 92863c9, before the bench changes under Solver settings, took 51 minutes. The los bench still
 carries `minutes = 45` and comes first in the configuration.
 
+## A fresh clone
+
+`git clone` of commit 3a4a51d into an empty folder, then `make sim` alone, built the logic's
+library, drew the rectifier and ran the chain at tt in 7 min 51 s: errors = 0, the function rows
+and vref_current (0.038 uA) met.
+
 ## Definitions
 
 | Figure | Definition |
