@@ -251,12 +251,17 @@ was done about it and the run or row that now shows it.
        within 30 minutes and 12,000 CPU seconds, or for a machine with 2 cores within CI's
        120 minutes.
      - CI time
-     - S1_FIX
+     - Not met. The trim bench was shortened (about 45 % of its CPU), but the clean-clone CI run
+       of 0b05932 took 71 minutes and about 32,000 CPU seconds, every chain bench about twice its
+       old time, after the A2 recovery boost and the comparator redesign. Not diagnosed.
      - the run time of the clean-clone CI run in doc/verification.md
    * - S2
      - comp_drift read 0.704 mV against 0.75 mV (tt, sample 4), the thinnest margin in the design.
      - margin
-     - S2_FIX
+     - The comparator's mirror and second stage are degenerated to match the pair, the pair is
+       four times larger, and a top-up from IB carries the DAC's share. The row now runs at every
+       corner, where the old comparator read 0.997 mV at ff_hot. Helper runs read 0.177, 0.191
+       and 0.263 mV (six samples each, schematic).
      - project row comp_drift (trim_drift bench, 6 samples at every corner)
    * - S3
      - The offset and trim benches reached their operating point only through ngspice's
@@ -292,7 +297,9 @@ was done about it and the run or row that now shows it.
      - The level rows run at 100 kHz only, and nothing bounds the level at the 500 kHz band edge,
        where the dead shift at ss_cold (1.42 mV) alone costs -0.67 dB at 3 mV.
      - a band edge without a row
-     - S7_FIX
+     - A new project row. Before the A2 change it read -0.201, -0.373 and -0.019 dB at tt,
+       ss_cold and ff_hot (level bench runs of this landing). A recovery boost on A2's Miller node
+       brought the extracted 500 kHz dead shift at ss_cold from 1.42 to 0.32 mV.
      - project row level_3mv_500k (level bench, every corner), and `make band` for 50 and
        500 kHz at 3 and 10 mV outside CI
    * - S8

@@ -102,6 +102,25 @@ mismatch, changed which draw each transistor gets for a seed. The same A1 read 1
 sigma over seeds 1 to 100 in the two netlists, so offsets are judged over at least 100 seeds and
 against the kit's coefficients.
 
+**The dead time cost too much at 500 kHz.** The extracted rectifier's shift at 500 kHz was
+1.42 mV at ss_cold, -0.67 dB against the 19.1 mV mean at 3 mV. A smaller Miller capacitor
+(0.53 to 0.41 pF) with a tighter clamp (XROFF 220 k) cut it to 0.74 mV, but the extracted pm_rect
+fell to 55.5 deg and pm_clamp to 48.7 deg at ff_hot, and MF leaked 3.7 nA in the positive half, which
+took the 100 kHz shift to -0.47 mV. Both were reverted. A2 now carries a recovery boost that pulls
+the Miller node down while GOUT is below VREF and MF is still off, and a gate on the clamp
+replica's source empties it before MF conducts, so the boost never acts inside the closed loop.
+The first cuts failed in four ways. With the boost on INN and a fixed sink as its dead zone it
+never turned on, because the threshold came to more than 25 mV in moderate inversion. A gate
+tapped from the middle of XROFF sat only 50 to 70 mV below VREF at rest and leaked. A low-Vt
+diode on the boost node let its 1.1x mirror fall into triode at ff_hot, so the boost ran in the
+positive half (-0.77 mV at 100 kHz, schematic). A strong boost (8 uA tail, 12x mirror) looked
+right on the schematic but overshot on the extracted netlist, where the wiring slows the gate
+(-4.9 mV at ss_cold with 200 mV). The boost kept is a 4 uA pair with a 10x mirror and a gate
+pair at 3.6x, and the extracted shift at 500 kHz reads 0.78, 0.32 and 0.56 mV at tt, ss_cold and
+ff_hot (rect bench of the helper runs). The boost's load on WREP and the Miller node took
+pm_clamp at ff_hot from 60.5 to 54.7 deg, and a smaller XMQ1 with XMBJ drawn next to XMJ brought
+it back to 55.6 deg, which leaves almost no margin.
+
 ## Trim DACs, comparator and ladder
 
 **DAC units lost their headroom at ss_cold.** Standard-Vt steering switches with their body at
@@ -220,6 +239,27 @@ reads 0.510 mV at -40 C and 0.525 mV at 85 C (tt), and the range 16.27 to 16.62 
 corners. With six samples at tt the drift row reads 0.70 mV at most (sample 4, trimmed nine codes
 from mid-scale). Most of what is left is the native offset's own drift, so the row is met with
 little margin.
+
+**The drift rows ran at tt only.** rect_drift and comp_drift gave samples but no corners, and a
+row with samples and no corners runs at the typical corner alone, so CI never read the
+comparator's drift at ss_cold or ff_hot. Run there with six samples each, the comparator of
+c2c84a1 read 0.570 mV at ss_cold and 0.997 mV at ff_hot (sample 4), which misses the 0.75 mV row.
+Both rows now run at every corner.
+
+**What was left of the comparator's drift.** Each pair branch carries its 10 uA share of the tail
+plus about 1.6 uA of the DAC's current, and the second stage's two IB copies did not, so MO sat 7
+to 12 mV below MD at the trip. That offset moved by -0.17 mV at tt and -0.42 mV at ff_hot between
+-40 and 85 C, the largest term. The undegenerated mirror's weight at the input (its gm over the
+pair's Gm) also moved, from 2.51 at -40 C to 2.27 at 85 C. A top-up current gated from the DAC
+reference line did not track (a wide device carried 0.37 to 0.99 uA against 3 uA, and short ones
+varied by 30 %), so the top-up (XMU) comes from IB. The mirror and the second stage are now
+low-Vt devices on res_high_po source resistors whose gm R matches the pair's, so the weight is
+close to Rs/Rm (1.30 at both ends). A second stage of two degenerated units took 15.1 us to
+decide 0.1 mV at ss_cold, so it is one unit (8.5 us). The pair went to W = 80, L = 2, which
+halves its Vt mismatch and keeps the codes between 26 and 38. The drift row then read 0.177,
+0.191 and 0.263 mV at tt, ss_cold and ff_hot (six samples each, schematic comparator). The step
+still moves by about 3.7 % from -40 to 85 C, from the reference mirrors, the pair's gds and the
+DAC itself, which costs at most about 0.1 mV with codes near mid-scale.
 
 **A fault patch broke on a resized neighbour.** tests/faults/comp_dac_swapped.patch carried the
 comparator mirror's old sizes as context, so it no longer applied after the mirror was widened, and

@@ -130,6 +130,14 @@ offset from -2.84 to +2.07 mV (sigma 1.63 mV). Every seed lies inside 0.5 dB. Th
 
 ## Run time
 
+A clean-clone run of `.ci/run` on commit 0b05932 (HOME empty, 8 cores) took 71 minutes and
+533 CPU minutes, with rc 2: the rectifier's configuration ended SIGNOFF PASS, and the chain's
+SIGNOFF FAIL on rect_drift alone (1.149 mV at ss_cold sample 5, now listed in signoff/pending).
+Its other 39 rows and all 3 faults passed, among them level_3mv_500k (worst -0.293 dB),
+clamp_phase_margin (55.6 deg at ff_hot) and comp_drift (0.408 mV). Every chain bench took about
+twice its time of the run below (offset 7579 s against 2774 s), which has not been diagnosed.
+
+
 A clean-clone run of `.ci/run` on commit bd83c38 took 1914 s (32 minutes) on 8 cores. The drawn
 rectifier's configuration runs beside the whole chain's and took 352 s for its rect bench at
 three corners. The chain's benches took 1655 s, or 12,623 CPU seconds, of which offset 2774
