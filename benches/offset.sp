@@ -4,8 +4,9 @@ Noosig residual offsets of the rectifier op-amp and the comparator after calibra
 .include cells/noosig_analog.spice
 .include cells/noosig.spice
 
-* clock and reset through kit buffers, 50 ns clock edges as in the chain benches
-VCLKS clk_src 0 PULSE(0 {vdd} 20u 50n 50n 450n 1u {nclk})
+* clock and reset through kit buffers, the raised-cosine clock of the chain benches
+BCLKS clk_src 0 V = {vdd}*0.5*(1 - cos(2*3.14159265359*1MEG*(time - 20u)))
++ * (time > 20u)*(time < {20u + nclk*1u})
 XBCLK clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_1
 VRSTS rst_src 0 PWL(0 0 50u 0 50.005u {vdd})
 XBRST rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_1
@@ -34,9 +35,9 @@ VGS gout_src 0 PWL(0 0 10u 0.395 0.92m 0.395 0.9201m 0.3658 0.97m 0.3658 1.37m 0
 + 1.3701m 0.3688 1.67m 0.3748)
 RGS gout_src gout 2k
 
-* After READY the inputs are DC or a slow ramp, so the step may grow to 250 ns. The comparator's
-* trip is then placed to about 1 uV, where 500 ns moved comp_mv by 4 uV.
-.tran 100n 1.67m 0 250n
+* The step is held to 125 ns, as the clock needs. After READY the inputs are DC or a slow ramp,
+* where a 500 ns step moved comp_mv by 4 uV.
+.tran 100n 1.67m 0 125n
 .save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
 
 .control

@@ -138,6 +138,23 @@ temperature range is the row with the least margin (0.704 of 0.75 mV). Its trim 
 of resistors times VREF and moves by 3 % over temperature, so what is left is the drift of its
 native offset.
 
+### Band edges
+
+`make band` runs the whole chain after calibration with 3 and 10 mV peak at 50 and 500 kHz, one
+run a corner, the rectifier extracted and the other blocks schematics (commit e7e84fc with the
+raised-cosine bench clock). It is not part of CI. The error is the level's against (2/pi) of the
+tone times the gain of 10.
+
+| Tone | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3 mV, 50 kHz | +0.054 dB | +0.062 dB | +0.068 dB |
+| 3 mV, 500 kHz | -0.196 dB | -0.300 dB | -0.010 dB |
+| 10 mV, 50 kHz | -0.035 dB | -0.015 dB | -0.079 dB |
+| 10 mV, 500 kHz | -0.077 dB | -0.153 dB | -0.036 dB |
+
+The loss at 500 kHz is A2's dead time at the negative crossing, which is longest at ss_cold and
+counts most at the smallest tone.
+
 ![Level and level error against amplitude](level_vs_amplitude.png)
 
 ![Level error against frequency](level_vs_frequency.png)

@@ -292,6 +292,23 @@ residual moved from 0.235 mV (sample 4, one-sided) to 0.231 mV (sample 5).
 did not draw it, so signoff stopped on the missing GDS. sim, cases, crossings and level-mismatch
 now depend on the layout target.
 
+**The chain benches spent most of their time on the clock's corners.** ngspice's statistics for
+the step bench at tt gave 27,900 of its 36,700 time points before 0.78 ms, while the clock ran.
+The clock source was a PULSE with 50 ns edges. At each of its four corners a period ngspice
+restarts from a step near 1 ns and doubles it back to 100 ns, which came to about 37 points a
+period. The source is now a raised cosine, which has no corners, squared by the same kit buffer,
+and the calibration takes about 11 points a period. Under the same load the step bench at tt fell
+from 512 to 369 s of analysis time (27,926 to 16,036 points), and the level bench from 41,835 to
+29,974 points. A first try wrote a triangle as a PULSE with zero pulse width. ngspice reads a zero
+width as its default, the stop time, so the source was a sawtooth, and in the offset bench, whose
+step could grow to 250 ns, every time point fell where the buffer's output was high and the logic
+stopped after three trials. The offset bench now holds its step to 125 ns. The level, los and
+offset figures at tt moved by at most 0.0006 dB and 1.3 uV against the old clock.
+
+**A longer time step lost the band edge.** A 125 ns step limit in every chain bench would have cut
+the tone's stretches by a fifth, but the level at 3 mV and 500 kHz moved from -0.210 to -0.325 dB
+at tt, so the chain benches keep the 100 ns limit.
+
 ## Layout
 
 **TAIL was shorted to CTAIL in the first layout.** The ties of two rings in one row left at the
