@@ -34,8 +34,13 @@ XMN6 PXB VCN FOLDP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 * The cascode gates hang about 90 mV below the mirror gate on XRLV. A separate cascode bias
 * left the diode-side cascode in triode at ff_hot, where the low-Vt PMOS needs only 0.33 V.
 * XRLV2 repeats the drop in the output branch, which keeps the systematic offset near 0.1 mV.
-XMP7 PB PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 um2 for matching, L = 2 keeps its pole near 40 MHz at 9 uA
-XMP8 PA PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ matched to XMP7
+* XRP7 and XRP8 degenerate the mirror. Its weight at the input is then close to the ratio of
+* XRS1 to XRP7, which holds over temperature, so its mismatch no longer drifts the trimmed
+* offset (0.17 mV per sigma of XMP7 from -40 to 85 C without them, about 0.04 mV at most with them).
+XMP7 PB PX SP7 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ short and a little wider, so Vsg plus the XRP7 drop stays near the old Vsg at ss_cold
+XMP8 PA PX SP8 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matched to XMP7
+XRP7 VDD SP7 VSS sky130_fd_pr__res_high_po w=1.41 l=40   $ 9 k, 80 mV, weights the mirror at the input by a resistor ratio with XRS1
+XRP8 VDD SP8 VSS sky130_fd_pr__res_high_po w=1.41 l=40   $ matched to XRP7
 XMP9 PX PXB PB VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ wide cascode, 0.1 V Vdsat
 XMP10 MILLER PXB PA VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ matched to XMP9
 XRLV PX PXB VSS sky130_fd_pr__res_high_po w=1.41 l=42.2   $ 10 k, 90 mV at 9 uA, splits the room between mirror and cascode at every crossing

@@ -90,8 +90,10 @@ SIZES = {
     "XA2.XRN4": ("res_high_po", 2.85, 89, 1),
     "XA2.XMN5": ("nfet_01v8", 8, 0.5, 2),
     "XA2.XMN6": ("nfet_01v8", 8, 0.5, 2),
-    "XA2.XMP7": ("pfet_01v8_lvt", 10, 2, 2),
-    "XA2.XMP8": ("pfet_01v8_lvt", 10, 2, 2),
+    "XA2.XMP7": ("pfet_01v8_lvt", 12, 1, 2),
+    "XA2.XMP8": ("pfet_01v8_lvt", 12, 1, 2),
+    "XA2.XRP7": ("res_high_po", 1.41, 40, 2),
+    "XA2.XRP8": ("res_high_po", 1.41, 40, 2),
     "XA2.XMP9": ("pfet_01v8_lvt", 48, 0.5, 8),
     "XA2.XMP10": ("pfet_01v8_lvt", 48, 0.5, 8),
     "XA2.XRLV": ("res_high_po", 1.41, 42.2, 2),
@@ -189,8 +191,10 @@ NETS = {
     "XA2.XRN4": ("SN4", "VSS"),
     "XA2.XMN5": ("MILLERN", "VCN", "FOLDN"),
     "XA2.XMN6": ("PXB", "VCN", "FOLDP"),
-    "XA2.XMP7": ("PB", "PX", "VDD"),
-    "XA2.XMP8": ("PA", "PX", "VDD"),
+    "XA2.XMP7": ("PB", "PX", "SP7"),
+    "XA2.XMP8": ("PA", "PX", "SP8"),
+    "XA2.XRP7": [("VDD", "RP7"), ("SP7", "RP7")],
+    "XA2.XRP8": [("VDD", "RP8"), ("SP8", "RP8")],
     "XA2.XMP9": ("PX", "PXB", "PB"),
     "XA2.XMP10": ("MILLER", "PXB", "PA"),
     "XA2.XRLV": [("PX", "RLV"), ("PXB", "RLV")],
@@ -454,6 +458,7 @@ def floorplan():
     # next to their spines, to keep their wiring capacitance out of A2's loop.
     pair = [dummy("XRA1", "VSS"), ("XRA1", 0), ("XRB1", 0), ("XRB2", 0), ("XRA2", 0), dummy("XRA1", "VSS")]
     resistors = (pair + [("XCL", 0)] + matched("XA2.XRLV", "XA2.XRLV2", "ABBA", "VSS")
+                 + matched("XA2.XRP7", "XA2.XRP8", "ABBA", "VSS")
                  + fingers("XA2.XRZ") + [("XA2.XCC", 0)]
                  + matched("XA2.XRS1", "XA2.XRS2", "ABBA", "VSS") + resistor_pair("XA2.XRN3", "XA2.XRN4")
                  + fingers("XA2.XRN12") + fingers("XA2.XRN0") + fingers("XA2.XRNC")

@@ -121,6 +121,20 @@ ff_hot (rect bench of the helper runs). The boost's load on WREP and the Miller 
 pm_clamp at ff_hot from 60.5 to 54.7 deg, and a smaller XMQ1 with XMBJ drawn next to XMJ brought
 it back to 55.6 deg, which leaves almost no margin.
 
+**A2's trimmed offset drifted with its mirror's mismatch.** Once rect_drift ran at every corner,
+the extracted rectifier read 0.90 mV at tt and 1.149 mV at ss_cold in sample 5, which trims to
+code 44. A gate offset of 5 mV put on one device at a time (schematic, tt models, no mismatch)
+moved the offset read at -40 and 85 C by 5.00 mV at both ends for the input pair, but by -3.56 and
+-3.20 mV for the PMOS mirror and by 2.94 and 3.13 mV for a folding sink. The mirror's weight at the
+input is its gm over the degenerated pair's, and the two follow temperature differently. With the
+low-Vt mirror's 2.4 mV of Vt sigma that was about 0.25 mV of drift sigma, the largest share. The
+clamp, the boost and the DAC reference loop moved the offset by less than 1 uV. The mirror now
+sits on 9 k res_high_po source resistors (W = 12, L = 1), so its weight is close to a resistor
+ratio with the pair's source resistors. In a helper's runs of the drawn and extracted rectifier
+(new mismatch draws, since the device list changed) rect_drift read at most 0.534 mV (ss_cold
+sample 4) over six samples at each corner, and the rectifier's configuration passed DRC, LVS and
+its dead-shift row (0.2586 mV).
+
 ## Trim DACs, comparator and ladder
 
 **DAC units lost their headroom at ss_cold.** Standard-Vt steering switches with their body at
@@ -291,6 +305,15 @@ residual moved from 0.235 mV (sample 4, one-sided) to 0.231 mV (sample 5).
 **`make sim` failed in a fresh clone.** The chain simulates the drawn rectifier, but the sim target
 did not draw it, so signoff stopped on the missing GDS. sim, cases, crossings and level-mismatch
 now depend on the layout target.
+
+**CI time doubled and the recovery boost was suspected.** The clean-clone run of 0b05932 took
+71 minutes against 27 for c2c84a1. The step bench at tt, three runs side by side, took 387 s with
+the current blocks, 378 s with the rectifier before the boost and 402 s with the comparator
+before its redesign, so neither block is the cause. Eight runs side by side, c2c84a1 took 483 to
+507 s and the current design 537 to 555 s, and the offset bench at tt 352 against 392 s a run.
+The designs cost about a tenth more a run. The rest came from longer benches (the offset bench's
+falling ramp, the level bench's 500 kHz step, three times the drift runs) and from the machine
+itself: the same run takes about 40 % more CPU time when all eight cores run ngspice.
 
 **The chain benches spent most of their time on the clock's corners.** ngspice's statistics for
 the step bench at tt gave 27,900 of its 36,700 time points before 0.78 ms, while the clock ran.

@@ -29,7 +29,8 @@ circuits of 2ee0195).
 Other deck changes of the same runs, each compared with the old deck at tt and ss_cold (ff_hot
 for offset, level, los and rect): the clock stops at 0.77 ms, the level bench holds each amplitude
 for 300 us before its window, the los bench stops once LOS has risen on its falling ramp, the
-offset bench takes steps of up to 250 ns once its inputs are DC or a slow ramp, the gain bench
+offset bench took steps of up to 250 ns once its inputs are DC or a slow ramp (125 ns since the
+clock became a raised cosine, see the design failures), the gain bench
 removes the DC before its correlation (which lets it use 1/200 of a period as its step), and the
 rect bench uses 1/250 of a period at 500 kHz. The largest shifts were 0.0035 dB in the level (6 mV,
 ss_cold), 0.0004 dB in the LOS thresholds, 0.04 us in the LOS times, 2 uV in the offsets, 0.004 dB
