@@ -251,9 +251,13 @@ was done about it and the run or row that now shows it.
        within 30 minutes and 12,000 CPU seconds, or for a machine with 2 cores within CI's
        120 minutes.
      - CI time
-     - Not met. The trim bench was shortened (about 45 % of its CPU), but the clean-clone CI run
-       of 0b05932 took 71 minutes and about 32,000 CPU seconds, every chain bench about twice its
-       old time, after the A2 recovery boost and the comparator redesign. Not diagnosed.
+     - Not met. The trim bench was shortened (about 45 % of its CPU). The bench clock is a
+       raised cosine with no breakpoints, which cut the chain benches' time points by 25 to
+       40 %, and the rect bench runs once, in the rectifier's configuration. The clean-clone CI
+       run of e2a48c9 still took 73 minutes and about 31,800 CPU seconds, with the benches that
+       did not change 25 to 45 % slower than in the run of 0b05932. The blocks added since
+       c2c84a1 cost about a tenth more a run; the rest is longer benches, more runs and the
+       machine's load.
      - the run time of the clean-clone CI run in doc/verification.md
    * - S2
      - comp_drift read 0.704 mV against 0.75 mV (tt, sample 4), the thinnest margin in the design.
@@ -323,3 +327,12 @@ was done about it and the run or row that now shows it.
      - stale text
      - The R3 row is rewritten for the present comparator.
      - this table
+   * - S11
+     - Once rect_drift ran at every corner, the extracted rectifier read 1.149 mV at ss_cold and
+       0.90 mV at tt (sample 5, code 44) against 0.75 mV. Gate-offset sensitivities at -40 and
+       85 C showed A2's PMOS mirror as the largest drift term, about 0.17 mV for each sigma of
+       its Vt, because its weight at the input follows gm7 (Rs + 1/gm1).
+     - a missed row
+     - The mirror sits on 9 k res_high_po source resistors, so its weight is a resistor ratio
+       with the pair's. Drawn, LVS and DRC clean. The trim step still drifts by about 4 %.
+     - project row rect_drift (trim_drift bench, 6 samples at every corner, extracted)

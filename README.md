@@ -35,24 +35,25 @@ LEVEL − VREF is 6.366 times the tone's peak amplitude (2/pi times the gain of 
 
 ## Results
 
-The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit bd83c38
-(23 December 2026, 1914 s or 32 minutes on 8 cores, with HOME empty). Both runs ended in SIGNOFF
-PASS, and the only open item is the AGC loop, which is later work. The rectifier core is drawn,
-passes DRC (Magic and the kit's KLayout deck) and LVS, and every bench that holds the rectifier
-simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated
-wire loads. The sign-off command labels a row "on the schematic" whenever any block in its bench
-is a schematic, so every analog row below reads so, although the rectifier in it is extracted. The
-model_agreement row compares the model with that mixed netlist. The logic rows come from RTL
-simulation and the routed OpenROAD flow. All four planted faults were caught.
+The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit e2a48c9
+(23 December 2026, 73 minutes and 530 CPU minutes on 8 cores, with HOME empty). Both runs ended in
+SIGNOFF PASS, and the only open item is the AGC loop, which is later work. The rectifier core is
+drawn, passes DRC (Magic and the kit's KLayout deck) and LVS, and every bench that holds the
+rectifier simulates its extracted netlist (capacitance only). The other blocks are schematics with
+estimated wire loads. The sign-off command labels a row "on the schematic" whenever any block in
+its bench is a schematic, so every analog row below reads so, although the rectifier in it is
+extracted. The model_agreement row compares the model with that mixed netlist. The logic rows come
+from RTL simulation and the routed OpenROAD flow. All four planted faults were caught.
 
-The run is two minutes over the 30 minutes that CI aims at. The whole chain's benches took
-12,623 CPU seconds, the offset bench's 18 runs 2774 of them.
+The run is far over the 30 minutes and 12,000 CPU seconds that CI aims at (see the run time in
+doc/verification.md).
 
 Drawn rectifier (`signoff/rectifier.toml`), extracted layout:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.3288 | mV | ss_cold | 0.1313 | 0.3288 | met |
+| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.2586 | mV | ff_hot | 0.0684 | 0.2586 | met |
+| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 0.29879 | mV | ss_cold | 0.29879 | 0.815 | met |
 
 Whole chain (`signoff/noosig.toml`):
 
@@ -60,44 +61,44 @@ Whole chain (`signoff/noosig.toml`):
 |---|---|---|---|---|---|---|---|
 | Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Main function at every corner: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.15175 | dB | ff_hot | 0.035673 | 0.15175 | met on the schematic |
-| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.048663 | dB | ff_hot | 0.0096362 | 0.048663 | met on the schematic |
-| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.01957 | dB | tt | 0.0048967 | 0.01957 | met on the schematic |
-| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.0086408 | dB | ff_hot | -0.0086408 | 0.0061512 | met on the schematic |
-| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.27026 | dB | ff_hot | 0.066869 | 0.27026 | met on the schematic (stretch) |
-| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | 1.1862 | dB | tt sample 5 | -1.0708 | 1.1862 | missed on the schematic (stretch) |
-| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | -0.091068 | dB | ff_hot | -0.091068 | 0.013504 | met on the schematic |
-| Deassert over assert amplitude | at least 2, at most 4 | 3.1511 | dB | ss_cold | 3.0164 | 3.1511 | met on the schematic |
-| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 108.12 | us | ss_cold | 74.491 | 108.12 | met on the schematic |
-| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 14.112 | us | ss_cold | 9.118 | 14.112 | met on the schematic |
-| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.3036 | mV | ss_cold sample 3 | 0.00285 | 0.3036 | met on the schematic |
-| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.3296 | mV | ss_cold sample 2 | 0.0529 | 0.3296 | met on the schematic |
-| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 16.38 | mV | ss_cold | 16.38 | 16.806 | met on the schematic |
-| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 16.267 | mV | ss_cold | 16.267 | 16.618 | met on the schematic |
-| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 68.042 | deg | ff_hot | 68.042 | 84.622 | met on the schematic |
-| Gain stage op-amp phase margin with its feedback and load | at least 55 | 80.337 | deg | ff_hot | 80.337 | 103.49 | met on the schematic |
-| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 342.9 | uA | tt | 342.9 | 342.9 | met on the schematic |
-| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.070415 | dB | ff_hot | -0.070415 | 0.0025056 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.093815 | dB | ff_hot | 0.082155 | 0.093815 | met on the schematic |
+| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.043981 | dB | ss_cold | 0.019466 | 0.043981 | met on the schematic |
+| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.036733 | dB | ss_cold | -0.0024426 | 0.036733 | met on the schematic |
+| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.016887 | dB | ff_hot | -0.016887 | 0.014655 | met on the schematic |
+| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.18467 | dB | ff_hot | 0.1388 | 0.18467 | met on the schematic (stretch) |
+| Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | 3.4515 | dB | tt sample 3 | -2.9096 | 3.4515 | missed on the schematic (stretch) |
+| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | 0.044112 | dB | tt | 0.022076 | 0.044112 | met on the schematic |
+| Deassert over assert amplitude | at least 2, at most 4 | 3.0995 | dB | ss_cold | 2.9714 | 3.0995 | met on the schematic |
+| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 107.22 | us | ss_cold | 74.753 | 107.22 | met on the schematic |
+| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 14.022 | us | ss_cold | 9.118 | 14.022 | met on the schematic |
+| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.30595 | mV | ff_hot sample 6 | 0.0103 | 0.30595 | met on the schematic |
+| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.26685 | mV | ff_hot sample 2 | 0.00165 | 0.26685 | met on the schematic |
+| Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 16.381 | mV | ss_cold | 16.381 | 16.809 | met on the schematic |
+| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 16.158 | mV | ss_cold | 16.158 | 16.335 | met on the schematic |
+| Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 68.527 | deg | ff_hot | 68.527 | 84.03 | met on the schematic |
+| Gain stage op-amp phase margin with its feedback and load | at least 55 | 79.619 | deg | ff_hot | 79.619 | 103.16 | met on the schematic |
+| Supply current with bias current, after calibration, 20 mV tone | at most 800 | 352.23 | uA | tt | 352.23 | 352.23 | met on the schematic |
+| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.16511 | dB | ss_cold | -0.16511 | 0.0044522 | met on the schematic |
 | Self-checking calibration-logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.278 | ns | tt | 0.278 | 0.278 | met |
-| Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
+| Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.277 | ns | tt | 0.277 | 0.277 | met |
+| Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.146 | ns | tt | 0.146 | 0.146 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | LOS still high after READY with a 5 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Edges of the comparator output while LEVEL ramps slowly across THR | at least 1, at most 1 | 1 | count | tt sample 1 | 1 | 1 | met on the schematic |
+| Edges of the comparator output while LEVEL ramps slowly up across VTH | at least 1, at most 1 | 1 | count | tt sample 1 | 1 | 1 | met on the schematic |
+| Edges of the comparator output while LEVEL ramps slowly down across the tap | at least 1, at most 1 | 1 | count | tt sample 1 | 1 | 1 | met on the schematic |
+| Level error after trim, 3 mV peak, 500 kHz | at least -0.5, at most 0.5 | -0.38407 | dB | ss_cold | -0.38407 | -0.065555 | met on the schematic |
 | Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.984 | dB | ff_hot | 19.984 | 20.004 | met on the schematic |
-| Shift of the rectified mean at 100 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 0.35 | 0.33 | mV | ss_cold | 0.1317 | 0.33 | met on the schematic |
-| Shift of the rectified mean at 500 kHz from the dead time at the negative crossing, a loss positive | at least -0.35, at most 1.75 | 1.4231 | mV | ss_cold | 0.6048 | 1.4231 | met on the schematic |
-| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 60.455 | deg | ff_hot | 60.455 | 72.479 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | 0.20295 | dB | tt sample 4 | -0.14524 | 0.20295 | met on the schematic |
-| Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.142 | mV | tt, sigma of 20 samples | 2.142 | 2.142 | met on the schematic |
-| Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.46413 | mV | tt sample 4 | 0.14219 | 0.46413 | met on the schematic |
-| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.70404 | mV | tt sample 4 | 0.15778 | 0.70404 | met on the schematic |
+| Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 55.613 | deg | ff_hot | 55.613 | 69.945 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | -0.10496 | dB | tt sample 5 | -0.10496 | 0.078775 | met on the schematic |
+| Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.6817 | mV | tt, sigma of 20 samples | 2.6817 | 2.6817 | met on the schematic |
+| Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.53436 | mV | ss_cold sample 4 | 0.037263 | 0.53436 | met on the schematic |
+| Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.33112 | mV | ff_hot sample 1 | 0.021057 | 0.33112 | met on the schematic |
 | Mean current into or out of VREF, with the tone and in silence | at most 0.2 | 0.0417 | uA | ff_hot | 0.0355 | 0.0417 | met on the schematic |
-| Phase margin of the loop that holds VREF across the DAC reference resistor | at least 55 | 93.095 | deg | ss_cold | 93.095 | 120.26 | met on the schematic |
-| DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.56999 | us | ss_cold | 0.46999 | 0.56999 | met on the schematic |
+| Phase margin of the loop that holds VREF across the DAC reference resistor | at least 55 | 96.278 | deg | ss_cold | 96.278 | 126.04 | met on the schematic |
+| DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.56928 | us | ss_cold | 0.46627 | 0.56928 | met on the schematic |
 | Phase margin of the comparator's loop that holds VREF across its DAC reference resistor | at least 55 | 88.335 | deg | ss_cold | 88.335 | 107.09 | met on the schematic |
-| Comparator DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.55612 | us | ss_cold | 0.4573 | 0.55612 | met on the schematic |
+| Comparator DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.55607 | us | ss_cold | 0.45731 | 0.55607 | met on the schematic |
 
 ## Ports
 

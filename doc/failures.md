@@ -126,14 +126,28 @@ the extracted rectifier read 0.90 mV at tt and 1.149 mV at ss_cold in sample 5, 
 code 44. A gate offset of 5 mV put on one device at a time (schematic, tt models, no mismatch)
 moved the offset read at -40 and 85 C by 5.00 mV at both ends for the input pair, but by -3.56 and
 -3.20 mV for the PMOS mirror and by 2.94 and 3.13 mV for a folding sink. The mirror's weight at the
-input is its gm over the degenerated pair's, and the two follow temperature differently. With the
-low-Vt mirror's 2.4 mV of Vt sigma that was about 0.25 mV of drift sigma, the largest share. The
-clamp, the boost and the DAC reference loop moved the offset by less than 1 uV. The mirror now
-sits on 9 k res_high_po source resistors (W = 12, L = 1), so its weight is close to a resistor
-ratio with the pair's source resistors. In a helper's runs of the drawn and extracted rectifier
-(new mismatch draws, since the device list changed) rect_drift read at most 0.534 mV (ss_cold
-sample 4) over six samples at each corner, and the rectifier's configuration passed DRC, LVS and
-its dead-shift row (0.2586 mV).
+input is gm7 (Rs + 1/gm1), which fell by 10 % from -40 to 85 C, and with the low-Vt mirror's
+2.4 mV of Vt sigma that was about 0.17 mV of drift for each sigma of XMP7, the largest share. The
+clamp, the boost and the DAC reference loop moved the offset by less than 1 uV.
+
+The mirror now sits on source resistors, which turns its weight into a ratio with XRS1. Four
+attempts, the last three on the drawn and extracted rectifier (every layout change gives new
+mismatch draws, so only the worst figures compare):
+
+| Attempt | rect_drift worst | Other result |
+|---|---|---|
+| pair bodies tied to their sources (schematic) | not run | the step still drifted 4.2 %, not kept |
+| mirror W = 10, L = 1 on 10 k | 0.763 mV (ss_cold sample 6) | XMN6 in triode at -40 C (0.063 V across it) |
+| mirror W = 16, L = 1 on 8 k | 0.591 mV (ss_cold sample 3) | rect_dead_shift 0.515 mV at ff_hot, over 0.35 |
+| mirror W = 12, L = 1 on 9 k (kept) | 0.534 mV (ss_cold sample 4) | dead shift 0.259 mV, rectifier configuration SIGNOFF PASS |
+
+With the kept sizes the helper's runs also read comp_drift 0.331 mV, rect_native_sigma 2.75 mV at
+ss_cold (20 samples), rect_trim_range 16.38 mV, pm_rect 68.5 deg and pm_clamp 55.61 deg at ff_hot
+(no worse, still thin), and a 500 kHz dead shift of 0.815, 0.299 and 0.677 mV at tt, ss_cold and
+ff_hot. The trim step itself still grows by about 4 % from -40 to 85 C (21 uV a code at tt). About
+0.85 % is the VX loop's offset, 1.5 % channel-length modulation in the XMV6 to XMV9 mirrors, whose
+drains differ by up to 0.5 V, and the rest is likely in the DAC copy. A sample 14 codes from mid
+loses about 0.27 mV to it. Longer or cascoded reference mirrors are the next step.
 
 ## Trim DACs, comparator and ladder
 

@@ -131,6 +131,19 @@ offset from -2.84 to +2.07 mV (sigma 1.63 mV). Every seed lies inside 0.5 dB. Th
 
 ## Run time
 
+A clean-clone run of `.ci/run` on commit e2a48c9 (HOME empty, 8 cores) took 73 minutes and
+530 CPU minutes, rc 0, with SIGNOFF PASS on both configurations: 38 of 38 rows and 3 of 3 faults
+in the chain's, 3 rows, DRC, LVS, extraction and 1 fault in the rectifier's. The chain's benches
+took 28,563 s summed over their runs (time from each deck's start to its log's end, 8 runs side by
+side), of which offset 7009 (18 runs), los 4028, level 3775, chain 2412, level_mismatch 2260,
+step 1861 and trim_drift 1785. The raised-cosine clock cut the offset bench's time points from
+20,275 to 13,681 a run and the level bench's from 41,835 to 30,164, but the time a run took did
+not fall: the benches that did not change (trim, gain, untrimmed, trim_drift) took 25 to 45 %
+longer a run than in the run of 0b05932 below, so the machine was slower or busier, and the time a
+point costs with eight runs side by side is about 40 % higher than with three. The aim of
+30 minutes and 12,000 CPU seconds is not met. The calibration is still most of every chain run,
+and 43 runs carry one.
+
 A clean-clone run of `.ci/run` on commit 0b05932 (HOME empty, 8 cores) took 71 minutes and
 533 CPU minutes, with rc 2: the rectifier's configuration ended SIGNOFF PASS, and the chain's
 SIGNOFF FAIL on rect_drift alone (1.149 mV at ss_cold sample 5, now listed in signoff/pending).
