@@ -4,12 +4,7 @@ Noosig residual offsets of the rectifier op-amp and the comparator after calibra
 .include cells/noosig_analog.spice
 .include cells/noosig.spice
 
-* clock and reset through kit buffers, the raised-cosine clock of the chain benches
-BCLKS clk_src 0 V = {vdd}*0.5*(1 - cos(2*3.14159265359*1MEG*(time - 20u)))
-+ * (time > 20u)*(time < {20u + nclk*1u})
-XBCLK clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_1
-VRSTS rst_src 0 PWL(0 0 50u 0 50.005u {vdd})
-XBRST rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_1
+.include benches/inc/clock.inc
 
 * detector and logic, with the rectifier input driven by the bench in place of the gain stage
 XBIAS ibias iba1 ibr ibrd ibc ibcd vdd 0 bias
