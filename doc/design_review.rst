@@ -252,8 +252,8 @@ was done about it and the run or row that now shows it.
        120 minutes.
      - CI time
      - Not met. The trim bench was shortened (about 45 % of its CPU). The bench clock is a
-       raised cosine with no breakpoints, which cut the chain benches' time points by 25 to
-       40 %, and the rect bench runs once, in the rectifier's configuration. The clean-clone CI
+       raised cosine with no breakpoints, which cut the time points a run by 28 to 42 % in
+       the level, offset and step benches, and the rect bench runs once, in the rectifier's configuration. The clean-clone CI
        run of e2a48c9 still took 73 minutes and about 31,800 CPU seconds, with the benches that
        did not change 25 to 45 % slower than in the run of 0b05932. The blocks added since
        c2c84a1 cost about a tenth more a run; the rest is longer benches, more runs and the

@@ -335,8 +335,9 @@ The clock source was a PULSE with 50 ns edges. At each of its four corners a per
 restarts from a step near 1 ns and doubles it back to 100 ns, which came to about 37 points a
 period. The source is now a raised cosine, which has no corners, squared by the same kit buffer,
 and the calibration takes about 11 points a period. Under the same load the step bench at tt fell
-from 512 to 369 s of analysis time (27,926 to 16,036 points), and the level bench from 41,835 to
-29,974 points. A first try wrote a triangle as a PULSE with zero pulse width. ngspice reads a zero
+from 512 to 369 s of analysis time (27,926 to 16,036 points) with the sawtooth of the first try
+below, which has no breakpoints either. With the cosine the level bench at tt fell from 41,835 to
+29,974 points, and the CI run of e2a48c9 gave the step bench 16,079 points a run. A first try wrote a triangle as a PULSE with zero pulse width. ngspice reads a zero
 width as its default, the stop time, so the source was a sawtooth, and in the offset bench, whose
 step could grow to 250 ns, every time point fell where the buffer's output was high and the logic
 stopped after three trials. The offset bench now holds its step to 125 ns. The level, los and
