@@ -30,9 +30,9 @@ VGS gout_src 0 PWL(0 0 10u 0.395 0.92m 0.395 0.9201m 0.3658 0.97m 0.3658 1.37m 0
 + 1.3701m 0.3688 1.67m 0.3748)
 RGS gout_src gout 2k
 
-* The step is held to 125 ns, as the clock needs. After READY the inputs are DC or a slow ramp,
-* where a 500 ns step moved comp_mv by 4 uV.
-.tran 100n 1.67m 0 125n
+* No tone, so the step may reach 250 ns. Against 125 ns it moved comp_mv by 2 uV and rect_mv
+* not at all (tt, sample 1).
+.tran 100n 1.67m 0 250n
 .save v(vdd) v(vref) v(xcore.out) v(level) v(xcore.thr) v(csign) v(readyi) v(gout)
 
 .control

@@ -1,19 +1,21 @@
 * Noosig IP: analog macro and calibration logic
 
-* Calibration logic through d_cosim, with kit cells on every pin outside it
+* Calibration logic through d_cosim, with kit cells on every pin but the clock
 .subckt noosig_logic CLK RST_N RSIGN CSIGN
 + RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5 RHALF RCAL
 + CCODE0 CCODE1 CCODE2 CCODE3 CCODE4 CCODE5 CHALF CCAL LOSI READYI FAULTI VDD VSS
 
 * input cells
-XBCK CLK VSS VSS VDD VDD clk_a sky130_fd_sc_hd__buf_2   $ clock into the logic, drive 2 for a clean edge
+* CLK is a digital node. It feeds only the logic's own clock tree, which the flow builds, so no
+* analog cell sees it. Through a kit buffer each clock edge cost ngspice about 20 Newton
+* iterations, which made the calibration most of every chain bench's run time.
 XBRS RST_N VSS VSS VDD VDD rst_n_a sky130_fd_sc_hd__buf_1   $ reset, smallest buffer
 XBSR RSIGN VSS VSS VDD VDD rect_sign_a sky130_fd_sc_hd__buf_1   $ sign into the logic, smallest buffer
 XBSC CSIGN VSS VSS VDD VDD comp_sign_a sky130_fd_sc_hd__buf_1   $ sign into the logic, smallest buffer
 
 * logic; d_cosim takes the first node of a list as the vector's MSB
-Acal_in [comp_sign_a rect_sign_a rst_n_a clk_a] [comp_sign_d rect_sign_d rst_n_d clk_d] noosig_logic_in
-Acal [comp_sign_d rect_sign_d rst_n_d clk_d]
+Acal_in [comp_sign_a rect_sign_a rst_n_a] [comp_sign_d rect_sign_d rst_n_d] noosig_logic_in
+Acal [comp_sign_d rect_sign_d rst_n_d CLK]
 + [rect_d5_d rect_d4_d rect_d3_d rect_d2_d rect_d1_d rect_d0_d rect_half_d rect_cal_d
 +  comp_d5_d comp_d4_d comp_d3_d comp_d2_d comp_d1_d comp_d0_d comp_half_d comp_cal_d
 +  los_d ready_d cal_fault_d] noosig_cal_logic

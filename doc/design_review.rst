@@ -35,7 +35,7 @@ that stage. The table keeps each finding with the change it caused and the bench
        left the comparator on the tap at READY, and LOS deasserted 1.6 dB below its threshold.
      - functional fault
      - The tap select follows LOS, which is high from reset until READY, so every operation starts on VTH.
-     - handover bench (project row handover)
+     - los bench, whose tone stays under the deassert point until 264 us after READY (project row handover)
    * - 4
      - At ss_cold the pair's gm and A2's GBW are highest. With the inverting-node pole and a slow OUT
        pole at small MF currents the loop keeps only 50 to 52 degrees.

@@ -343,6 +343,20 @@ step could grow to 250 ns, every time point fell where the buffer's output was h
 stopped after three trials. The offset bench now holds its step to 125 ns. The level, los and
 offset figures at tt moved by at most 0.0006 dB and 1.3 uV against the old clock.
 
+**The calibration still cost most of every chain run after the cosine clock.** Newton
+iterations, not time points, were the cost. The offset bench at tt (sample 1) took 71,530
+iterations over 13,642 points, 54,097 of them before 0.78 ms (8.4 a point) against 2.4 a point
+afterwards, and 2.0 a point with the clock held. In a deck of two kit buffers alone, any source
+edge into the first buffer (the cosine, a PULSE or a steep tanh) cost about 17 more iterations,
+spread over the five points that follow it. Neither reltol, abstol, vntol, bypass, itl4, gear nor
+a smaller step changed that much. CLK is now a digital node from a gated d_osc that reaches the
+logic's d_cosim directly, and the kit buffer at the logic's clock input is gone, since the flow's
+clock tree takes that place. The same offset run took 19,398 iterations and 85 s against 229 s,
+with its step limit back at 250 ns. The calibration's last A2 decision in that sample went the
+other way, so rect_mv read 0.253 against 0.103 mV and comp_mv 0.162 against 0.103 mV. Over the
+six samples at tt rect_mv spans 0.009 to 0.253 mV and comp_mv 0.028 to 0.184 mV, and the los
+bench at tt gave the same deassert point to 0.0001 dB.
+
 **A longer time step lost the band edge.** A 125 ns step limit in every chain bench would have cut
 the tone's stretches by a fifth, but the level at 3 mV and 500 kHz moved from -0.210 to -0.325 dB
 at tt, so the chain benches keep the 100 ns limit.

@@ -21,9 +21,9 @@ The largest difference is 0.001 dB. On a 200 us stretch of the chain with the cl
 looser settings took 37 s against 65 s.
 
 ngspice also cuts trtol from 7 to 1 in any deck that holds XSPICE devices, which here are only the
-logic's bridges and d_cosim, and `.option trtol` cannot undo it. `set xtrtol=7` in `[spice]`
-puts it back. On its own it took the offset bench at tt from 410 to 169 CPU seconds, and it
-moved the level at tt by less than 0.0004 dB and the offsets by less than 0.3 uV (decks and
+logic's bridges, d_cosim and the bench clock, and `.option trtol` cannot undo it. `set xtrtol=7` in
+`[spice]` puts it back. On its own it took the offset bench at tt from 410 to 169 CPU seconds, and
+it moved the level at tt by less than 0.0004 dB and the offsets by less than 0.3 uV (decks and
 circuits of 2ee0195).
 
 Other deck changes of the same runs, each compared with the old deck at tt and ss_cold (ff_hot
@@ -57,10 +57,13 @@ The calibration takes 704 cycles of the 1 MHz clock after the reset synchroniser
 (two cycles). A2 gets six trials of 64 cycles, the comparator six of 32 and the blanking 128, so
 READY rises at about 0.76 ms in every chain bench (RST_N is released at 50 us). The chain benches
 stop CLK after 750 cycles (0.77 ms), about 14 us after READY. The logic is idle from then on, and
-LOS and the tap select need no clock, so the analog behaviour is unchanged. A running 1 MHz clock
-through kit cells costs about 40 time steps a microsecond. The bench clock has 50 ns edges,
-because ngspice cuts its step to a tenth of the edge time at each corner of a pulse. The kit
-buffer that follows still hands the logic a sharp edge.
+LOS and the tap select need no clock, so the analog behaviour is unchanged. CLK is a digital node
+(an XSPICE d_osc gated by a d_and) that reaches the logic's d_cosim directly, because each clock
+edge through a kit buffer cost ngspice about 20 Newton iterations (see the design failures). In about
+one run in six d_cosim prints "XSPICE time is behind vtime". ngspice then rejected a step that
+ended on a clock edge after the logic had taken it, and backed up some 35 ns. The logic keeps that
+edge and does not take it twice, and the signs it samples have been settled for microseconds by
+then.
 
 A2's trial was 128 cycles in the first landing. A scratch transient of the present A2 in its cal
 state, stepped from 20 mV beyond the decision point to 0.1 mV on the other side, took at most
