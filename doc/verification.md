@@ -61,9 +61,10 @@ LOS and the tap select need no clock, so the analog behaviour is unchanged. CLK 
 (an XSPICE d_osc gated by a d_and) that reaches the logic's d_cosim directly, because each clock
 edge through a kit buffer cost ngspice about 20 Newton iterations (see the design failures). In about
 one run in six d_cosim prints "XSPICE time is behind vtime". ngspice then rejected a step that
-ended on a clock edge after the logic had taken it, and backed up some 35 ns. The logic keeps that
-edge and does not take it twice, and the signs it samples have been settled for microseconds by
-then.
+ended on a clock edge after the logic had taken it, and backed up some 35 ns. Verilator cannot step
+back, so the logic stays that far ahead until ngspice catches up. The signs it samples are settled
+for microseconds around every edge, so it reads the same values either way. We did not look
+further into it.
 
 A2's trial was 128 cycles in the first landing. A scratch transient of the present A2 in its cal
 state, stepped from 20 mV beyond the decision point to 0.1 mV on the other side, took at most
