@@ -55,6 +55,7 @@ cases: all layout
 	$(SIGNOFF) sim benches/cases.toml los_ramp --corner tt,ss_cold,ff_hot --samples 3 --out build/signoff/case_los_ramp
 	$(SIGNOFF) sim benches/cases.toml bias --corner tt,ss_cold,ff_hot --at ibias_ua=0.01 --out build/signoff/case_bias
 	$(SIGNOFF) sim benches/cases.toml thresholds --corner tt,ss_cold,ff_hot --at deassert_mv=3,20 --out build/signoff/case_thresholds
+	$(SIGNOFF) sim benches/cases.toml agc_amp_ramp --corner tt,ss_cold,ff_hot --out build/signoff/case_agc_amp_ramp
 
 # level at 50 and 500 kHz, 3 and 10 mV, at every corner
 band: all layout

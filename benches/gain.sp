@@ -40,7 +40,7 @@ XFILT out level 0 smoothing_filter
 * Amplitudes are the fundamental by correlation over whole periods from 200 us, after
 * the input coupling (22 us) and the filter (40 us) have settled. The DC is taken off both
 * signals first. Left in, 0.4 V leaks into the correlation on the uneven time grid, and
-* that forced steps of 1/1000 of a period. Without it, 1/200 gives the same gains to 0.0001 dB.
+* that forced steps of 1/1000 of a period. Without it, 1/100 gives the same gains to 0.0003 dB.
 .control
 foreach f 50k 100k 500k
   alterparam freq=$f
@@ -48,7 +48,7 @@ foreach f 50k 100k 500k
   let fr = $f
   let per = 1/fr
   let tstop = 200u + 10*per
-  let tmax = per/200
+  let tmax = per/100
   tran 5n $&tstop 0 $&tmax
   let ws = sin(2*pi*fr*time)
   let wc = cos(2*pi*fr*time)

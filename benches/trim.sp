@@ -38,7 +38,7 @@ RCMP cin_src cin 1k
 XCOMP cin vth cmp cal cal_n vth vref d0 d1 d2 d3 d4 d5 half ibc ibcd vdd 0 comparator
 XLCMP cmp 0 0 vdrv vdrv cmp_n sky130_fd_sc_hd__inv_1
 
-.tran 50n 1.25m 0 50n
+.tran 100n 1.25m 0 100n
 .save v(vdd) v(out) v(vref) v(cin) v(vth) v(cmp)
 
 .control

@@ -336,3 +336,61 @@ was done about it and the run or row that now shows it.
      - The mirror sits on 9 k res_high_po source resistors, so its weight is a resistor ratio
        with the pair's. Drawn, LVS and DRC clean. The trim step still drifts by about 4 %.
      - project row rect_drift (trim_drift bench, 6 samples at every corner, extracted)
+
+Review of the AGC plan
+----------------------
+
+The AGC section of the plan was read before any of it was built, without simulation, and five
+cases were found. The plan carries each fix. The AGC is built block by block, so the last column
+says what runs today and what is still open (the `agc` item in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A degenerated amplifier's current is at most Gm times the error, and the error during a
+       release is at most the knee. With Gm set for a 2 kHz crossover the gain comes back at
+       about 0.13 dB/us, so 27 dB take some 200 us, while LEVEL reaches the tap 65 us after a
+       step from 560 to 5 mV. LOS would then assert on a tone above the assert point.
+     - the AGC's purpose
+     - A release comparator about 3 dB under the knee connects VG to its rest point through
+       70 kohm. On its own bench VG is back within 20 mV of the rest point 12 to 15 us after
+       LEVEL falls below about 106 mV.
+     - project row agc_release_time (agc_amp_tran bench, three corners). The chain row, no LOS
+       edge after a step from 560 to 5 mV, is open.
+   * - G2
+     - VG rested at VSS and MA conducts only near 0.85 V, so the linear amplifier needed about
+       350 us to cross the dead zone and a 300 us burst of 200 mV ended before MA conducted.
+     - the attack and the burst case
+     - VG rests where a replica of MA sets it, with MA at 12.3 Mohm or more there, and an attack
+       comparator about 3 dB over the knee charges CAGC with 0.6 uA. Two decades of MA's
+       resistance take 132 to 201 mV of VG in weak inversion, so the attack still crosses that.
+     - the replica is designed but not in the chain; the burst row is open
+   * - G3
+     - With MA on, A1's offset reaches GOUT with a gain of about 12, and LEVEL decays towards
+       12 times it until MA opens. At ss_cold a 1 sigma A1 crosses the tap after 158 us.
+     - LOS after a strong tone, in a third of parts
+     - MA opens within 25 us of the tone stopping, through the release path of G1.
+     - agc_release_time; the chain row with mismatch samples at ss_cold is open
+   * - G4
+     - 560/25 mV is 27 dB, and Rsh of 1.1 kohm gave 24.9 dB. At ss_cold LEVEL then rested 2.1 dB
+       over the knee, GOUT reached 0.08 V and A2's output needed 1.46 V.
+     - the knee, A1 and A2 headroom
+     - The knee is 4/11 of VREF on one resistor unit (146 mV), MA is 32/1 for 513 ohm at ss_cold
+       with VG at VDD - 0.3 V (31 dB), and VREFB adds at most 42 ohm.
+     - project rows agc_knee, agc_knee_mismatch (20 samples) and agc_vrefb_impedance; the range
+       and headroom rows wait for the attenuator in the chain
+   * - G5
+     - MA returned the tone's current, 26 uA peak at 560 mV, to VREF, whose 1 kohm source would
+       carry 26 mV of tone to every block.
+     - VREF at its pin, thresholds during a strong tone
+     - MA returns to VREFB, a class-AB unity buffer of VREF (53.5 uA at tt) that holds 1.4 mV of
+       ripple or less with 30 uA at 500 kHz.
+     - project rows agc_vrefb_offset, agc_vrefb_impedance and agc_vrefb_phase_margin; the VREF
+       current row at 560 mV is open

@@ -13,6 +13,11 @@ filter of about 38 us, and a comparator whose hysteresis is a switched tap of a 
 A SystemVerilog sequencer trims the rectifier op-amp and the comparator at power-up with 6-bit
 offset DACs.
 
+The AGC loop of the specification's later work is being built block by block. The VREFB buffer
+(cells/vref_buffer.spice) and the AGC amplifier with its knee, release, attack and enable
+(cells/agc_amp.spice) exist with their own benches and rows, but they are not yet part of the IP,
+and the IP has no AGC_EN pin yet.
+
 ```
           +--------------+    +----------------+    +-----------+
  IN ----->|  gain stage  |--->|   rectifier    |--->| smoothing |----+------------> LEVEL
@@ -109,7 +114,7 @@ Whole chain (`signoff/noosig.toml`):
 | VREF | input | 0.4 V reference, gates only |
 | VTH | input | deassert threshold, VREF + 6.366 x Vpk, 19.1 to 127.3 mV above VREF |
 | IBIAS | input | 10 uA into the IP |
-| CLK | input | 1 MHz calibration clock, needed only until READY |
+| CLK | input | 1 MHz calibration clock, needed only until READY; it feeds only the logic |
 | RST_N | input | power-on reset, active low |
 | LEVEL | output | VREF + 6.366 x Vpk, output resistance about 1 Mohm, load a gate |
 | LOS | output | high while the tone is lost, from reset until READY, and while CAL_FAULT is high |
@@ -131,7 +136,7 @@ row) and `signoff run signoff/noosig.toml`, which runs all of the above on the w
 the extracted rectifier. The two runs share the cores. The rectifier's report is printed whole
 when it ends, and the chain's verdict is the last line. Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of `benches/crossings.toml`, `make level-mismatch` the level at 3 mV over 20 mismatch
-seeds, `make cases` the overload, silence, missing-clock, missing-bias and threshold-setting cases,
+seeds, `make cases` the overload, silence, missing-clock, missing-bias and threshold-setting cases and the AGC amplifier's comparator ramps,
 `make band` the level at 50 and 500 kHz at every corner, and `make datasheet` draws the
 datasheet's plots from the last `make test`. Their results are in doc/verification.md and
 doc/datasheet.md.

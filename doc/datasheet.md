@@ -39,7 +39,7 @@ step is a ratio of resistors times VREF and holds over temperature.
 | VREF | input | 0.4 V reference, gates and the ladder's foot, at most 0.2 uA drawn |
 | VTH | input | deassert threshold, VREF + 6.366 x Vpk, from 19.1 to 127.3 mV above VREF (3 to 20 mV peak) |
 | IBIAS | input | 10 uA into the IP |
-| CLK | input | 1 MHz calibration clock, needed only until READY |
+| CLK | input | 1 MHz calibration clock, needed only until READY; it feeds only the logic |
 | RST_N | input | power-on reset, active low, asynchronous assertion |
 | LEVEL | output | VREF + 6.366 x Vpk, output resistance about 1 Mohm, load a gate and 2 pF |
 | LOS | output | high while the tone is lost, from reset until READY, and while CAL_FAULT is high |

@@ -361,6 +361,13 @@ bench at tt gave the same deassert point to 0.0001 dB.
 the tone's stretches by a fifth, but the level at 3 mV and 500 kHz moved from -0.210 to -0.325 dB
 at tt, so the chain benches keep the 100 ns limit.
 
+**Other run-time cuts that moved figures.** Each was tried on one CI deck at tt and dropped.
+ngspice's device bypass cut the offset bench's load time by a quarter but moved the level rows by
+up to 0.03 dB (3 mV at 500 kHz, -0.198 to -0.168 dB). A 250 ns step in the los bench moved the
+deassert point from 0.044 to 0.164 dB. Reading the untrimmed bench at 0.3 to 0.4 ms instead of
+0.5 to 0.6 ms moved its level from -0.31 to +0.51 dB, so that bench's LEVEL is still settling
+when it reads it, and its stretch row should be read with that in mind.
+
 ## Layout
 
 **TAIL was shorted to CTAIL in the first layout.** The ties of two rings in one row left at the
@@ -421,3 +428,31 @@ jobserver reached the stock flow's Makefile through signoff and flow/run.sh, and
 "No rule to make target 2_1_floorplan.sdc" (clean-clone CI of b3703f8). run.sh now clears
 MAKEFLAGS, so the flow runs as a make of its own.
 
+
+## AGC
+
+**The VREFB buffer's first cut drew 80 uA at tt and 114 uA at ff_hot.** Its class-AB resting
+current was set by replicas that were narrower than one output finger and sat 1 V lower on their
+drains, which doubled the PMOS side. Each replica is now one finger of the device it copies, at
+the same length, and the output was shortened and the tail given more current for the same output
+impedance. It draws 44 to 64 uA over the corners. The PMOS side still follows VDD, because a
+cascode that fixed its drain left 0.15 V at ff_hot and raised the impedance to 78 ohm.
+
+**MA cannot go from 10 Mohm to 100 kohm within 150 mV of VG.** That is two decades of current
+in weak inversion, which take 132 mV at ss_cold, 167 mV at tt and 201 mV at ff_hot on MA alone.
+The rest point sits 12 to 14 mV under the 10 Mohm point, so the attack starts 137 to 215 mV
+below the 100 kohm point. The attack comparator covers that distance.
+
+**The first closed loop hunted at 560 mV.** With every block in the chain and AGC_EN high, the
+tone stepped from 10 to 560 mV at 0.9 ms and held for 600 us (tt, a chain deck that is
+not committed). LEVEL - VREF averaged 195 mV over the last 100 us with 213 mV peak to peak,
+VG 1.25 V, and GOUT reached 9 mV, so the loop had not settled at the knee. LOS still asserted
+116 us after the tone stopped. The knee amplifier and the attack comparator (206 mV) probably
+take turns, but the run did not show which.
+
+**With the blocks in the chain, A2's calibration at ss_cold ended one code lower.** The chain
+bench at ss_cold chose rectifier code 31 instead of 32 with AGC_EN low. The level bench (which
+prints no codes) read -0.563 dB at 3 mV and 500 kHz against -0.334 dB without the blocks, and
+0.05 to 0.37 dB lower at 100 kHz, most at 2 mV, which is the pattern of a shifted A2 offset. A2's
+last decision at ss_cold is marginal, so the 500 kHz row has no margin for a change of search
+result. The blocks stay out of the chain until that margin is restored.

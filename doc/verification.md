@@ -31,7 +31,7 @@ for offset, level, los and rect): the clock stops at 0.77 ms, the level bench ho
 for 300 us before its window, the los bench stops once LOS has risen on its falling ramp, the
 offset bench took steps of up to 250 ns once its inputs are DC or a slow ramp (125 ns since the
 clock became a raised cosine, see the design failures), the gain bench
-removes the DC before its correlation (which lets it use 1/200 of a period as its step), and the
+removes the DC before its correlation (which lets it use 1/200 of a period as its step, now 1/100), and the
 rect bench uses 1/250 of a period at 500 kHz. The largest shifts were 0.0035 dB in the level (6 mV,
 ss_cold), 0.0004 dB in the LOS thresholds, 0.04 us in the LOS times, 2 uV in the offsets, 0.004 dB
 in the gain at 500 kHz (the old figure was low because of the DC), and 0.0065 mV in the 500 kHz
@@ -49,7 +49,10 @@ The trim bench holds each code for 300 us instead of 500 us and ramps the compar
 about 45 %. The ranges moved by at most 0.002 mV at the three corners. The comparator's step at
 one code moved by up to 0.03 mV (0.504 to 0.534 mV at ss_cold), and a run of the new bench with a
 10 ns limit read 0.516 mV there, so the step carries about 0.02 mV of time-step error at 50 ns.
-The ranges, which the rows judge, are differences of trips 16 mV apart and do not show it.
+The ranges, which the rows judge, are differences of trips 16 mV apart and do not show it. The
+step limit is now 100 ns. At tt the comparator's range moved by 12 uV, its step by 16 uV and the
+rectifier's figures not at all. The gain bench at 1/100 of a period moved the gain at 500 kHz by
+0.0003 dB and the others not at all (tt, from the CI run of d5566b8's decks).
 
 ## Clock and calibration
 
