@@ -251,13 +251,12 @@ was done about it and the run or row that now shows it.
        within 30 minutes and 12,000 CPU seconds, or for a machine with 2 cores within CI's
        120 minutes.
      - CI time
-     - Not met. The trim bench was shortened (about 45 % of its CPU). The bench clock is a
-       raised cosine with no breakpoints, which cut the time points a run by 28 to 42 % in
-       the level, offset and step benches, and the rect bench runs once, in the rectifier's configuration. The clean-clone CI
-       run of e2a48c9 still took 73 minutes and about 31,800 CPU seconds, with the benches that
-       did not change 25 to 45 % slower than in the run of 0b05932. The blocks added since
-       c2c84a1 cost about a tenth more a run; the rest is longer benches, more runs and the
-       machine's load.
+     - Not met. The trim and gain benches take longer steps, the rect bench runs once, in the
+       rectifier's configuration, and the handover row reads the los bench. Most of all, each
+       clock edge through a kit buffer cost ngspice about 20 Newton iterations, so CLK is now a
+       digital node straight into the logic. The clean-clone CI run of 457dd23 took 39 minutes
+       and 17,400 CPU seconds, against 73 minutes and 31,800 for e2a48c9. The tone benches and
+       trim_drift are most of what is left.
      - the run time of the clean-clone CI run in doc/verification.md
    * - S2
      - comp_drift read 0.704 mV against 0.75 mV (tt, sample 4), the thinnest margin in the design.

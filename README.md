@@ -40,17 +40,18 @@ LEVEL − VREF is 6.366 times the tone's peak amplitude (2/pi times the gain of 
 
 ## Results
 
-The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit e2a48c9
-(23 December 2026, 73 minutes and 530 CPU minutes on 8 cores, with HOME empty). Both runs ended in
-SIGNOFF PASS, and the only open item is the AGC loop, which is later work. The rectifier core is
-drawn, passes DRC (Magic and the kit's KLayout deck) and LVS, and every bench that holds the
-rectifier simulates its extracted netlist (capacitance only). The other blocks are schematics with
-estimated wire loads. The sign-off command labels a row "on the schematic" whenever any block in
-its bench is a schematic, so every analog row below reads so, although the rectifier in it is
-extracted. The model_agreement row compares the model with that mixed netlist. The logic rows come
-from RTL simulation and the routed OpenROAD flow. All four planted faults were caught.
+The tables are `table.md` of the two sign-off runs of a clean-clone `.ci/run` on commit 457dd23
+(23 December 2026, 39 minutes and 290 CPU minutes on 8 cores, with HOME empty). Both runs ended in
+SIGNOFF PASS, with 45 of 45 rows and 3 of 3 faults in the chain's, and the only open item is the
+AGC loop, which is later work. The rectifier core is drawn, passes DRC (Magic and the kit's
+KLayout deck) and LVS, and every bench that holds the rectifier simulates its extracted netlist
+(capacitance only). The other blocks are schematics with estimated wire loads. The sign-off
+command labels a row "on the schematic" whenever any block in its bench is a schematic, so every
+analog row below reads so, although the rectifier in it is extracted. The model_agreement row
+compares the model with that mixed netlist. The logic rows come from RTL simulation and the routed
+OpenROAD flow. The AGC rows are the two AGC blocks on their own benches, outside the IP.
 
-The run is far over the 30 minutes and 12,000 CPU seconds that CI aims at (see the run time in
+The run is still over the 30 minutes and 12,000 CPU seconds that CI aims at (see the run time in
 doc/verification.md).
 
 Drawn rectifier (`signoff/rectifier.toml`), extracted layout:
@@ -66,36 +67,36 @@ Whole chain (`signoff/noosig.toml`):
 |---|---|---|---|---|---|---|---|
 | Main function at typical: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Main function at every corner: calibration done, LOS right with a 10 mV tone and in silence, level within 1 dB | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.093815 | dB | ff_hot | 0.082155 | 0.093815 | met on the schematic |
-| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.043981 | dB | ss_cold | 0.019466 | 0.043981 | met on the schematic |
-| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.036733 | dB | ss_cold | -0.0024426 | 0.036733 | met on the schematic |
-| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.016887 | dB | ff_hot | -0.016887 | 0.014655 | met on the schematic |
-| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.18467 | dB | ff_hot | 0.1388 | 0.18467 | met on the schematic (stretch) |
+| Level error after trim, 3 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.09377 | dB | ff_hot | 0.082155 | 0.09377 | met on the schematic |
+| Level error after trim, 6 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.044456 | dB | ss_cold | 0.019489 | 0.044456 | met on the schematic |
+| Level error after trim, 10 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.036516 | dB | ss_cold | -0.0024835 | 0.036516 | met on the schematic |
+| Level error after trim, 20 mV peak, 100 kHz | at least -0.5, at most 0.5 | -0.017181 | dB | ff_hot | -0.017181 | 0.014621 | met on the schematic |
+| Level error after trim, 2 mV peak, 100 kHz | at least -0.5, at most 0.5 | 0.18454 | dB | ff_hot | 0.13867 | 0.18454 | met on the schematic (stretch) |
 | Level error with the trims at mid-scale and no calibration, 3 mV peak, 100 kHz, mismatch samples | at least -0.5, at most 0.5 | 3.4515 | dB | tt sample 3 | -2.9096 | 3.4515 | missed on the schematic (stretch) |
-| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | 0.044112 | dB | tt | 0.022076 | 0.044112 | met on the schematic |
-| Deassert over assert amplitude | at least 2, at most 4 | 3.0995 | dB | ss_cold | 2.9714 | 3.0995 | met on the schematic |
-| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 107.22 | us | ss_cold | 74.753 | 107.22 | met on the schematic |
-| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 14.022 | us | ss_cold | 9.118 | 14.022 | met on the schematic |
-| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.30595 | mV | ff_hot sample 6 | 0.0103 | 0.30595 | met on the schematic |
-| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.26685 | mV | ff_hot sample 2 | 0.00165 | 0.26685 | met on the schematic |
+| Tone amplitude at which LOS deasserts, relative to 6 mV peak | at least -1, at most 1 | 0.044104 | dB | tt | 0.01473 | 0.044104 | met on the schematic |
+| Deassert over assert amplitude | at least 2, at most 4 | 3.092 | dB | ss_cold | 2.9714 | 3.092 | met on the schematic |
+| LOS assertion after a step from 20 to 2 mV peak, 100 kHz | at most 150 | 107.43 | us | ss_cold | 74.582 | 107.43 | met on the schematic |
+| LOS deassertion after a step from 2 to 20 mV peak, 100 kHz | at most 50 | 14.009 | us | ss_cold | 9.104 | 14.009 | met on the schematic |
+| Residual offset magnitude at the rectifier op-amp input after calibration, mismatch samples | at most 0.75 | 0.30295 | mV | ff_hot sample 6 | 0.00625 | 0.30295 | met on the schematic |
+| Residual offset magnitude at the comparator input after calibration, mismatch samples | at most 0.75 | 0.24725 | mV | ss_cold sample 1 | 0.0082 | 0.24725 | met on the schematic |
 | Rectifier trim range, half the span from code 0 to code 63 | at least 12 | 16.381 | mV | ss_cold | 16.381 | 16.809 | met on the schematic |
-| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 16.158 | mV | ss_cold | 16.158 | 16.335 | met on the schematic |
+| Comparator trim range, half the span from code 0 to code 63 | at least 12 | 16.168 | mV | ss_cold | 16.168 | 16.335 | met on the schematic |
 | Rectifier op-amp phase margin with its feedback and load, worst over follower operating points | at least 55 | 68.527 | deg | ff_hot | 68.527 | 84.03 | met on the schematic |
 | Gain stage op-amp phase margin with its feedback and load | at least 55 | 79.619 | deg | ff_hot | 79.619 | 103.16 | met on the schematic |
 | Supply current with bias current, after calibration, 20 mV tone | at most 800 | 352.23 | uA | tt | 352.23 | 352.23 | met on the schematic |
-| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.16511 | dB | ss_cold | -0.16511 | 0.0044522 | met on the schematic |
+| Model level minus transistor level, 10 mV peak, 100 kHz | at least -0.3, at most 0.3 | -0.16662 | dB | ss_cold | -0.16662 | 0.0042686 | met on the schematic |
 | Self-checking calibration-logic bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.277 | ns | tt | 0.277 | 0.277 | met |
 | Worst slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.146 | ns | tt | 0.146 | 0.146 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
-| LOS still high after READY with a 5 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| LOS still high for 264 us after READY with a 5.2 mV tone present from power-up | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | Edges of the comparator output while LEVEL ramps slowly up across VTH | at least 1, at most 1 | 1 | count | tt sample 1 | 1 | 1 | met on the schematic |
 | Edges of the comparator output while LEVEL ramps slowly down across the tap | at least 1, at most 1 | 1 | count | tt sample 1 | 1 | 1 | met on the schematic |
-| Level error after trim, 3 mV peak, 500 kHz | at least -0.5, at most 0.5 | -0.38407 | dB | ss_cold | -0.38407 | -0.065555 | met on the schematic |
+| Level error after trim, 3 mV peak, 500 kHz | at least -0.5, at most 0.5 | -0.33435 | dB | ss_cold | -0.33435 | -0.068076 | met on the schematic |
 | Gain stage at 100 kHz with the rectifier as load | at least 19.9, at most 20.1 | 19.984 | dB | ff_hot | 19.984 | 20.004 | met on the schematic |
 | Phase margin of A2's clamp loop with MF off, input 30 and 200 mV above VREF | at least 55 | 55.613 | deg | ff_hot | 55.613 | 69.945 | met on the schematic |
-| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | -0.10496 | dB | tt sample 5 | -0.10496 | 0.078775 | met on the schematic |
+| Level error after trim, 3 mV peak, 100 kHz, mismatch samples of the whole chain | at least -0.5, at most 0.5 | 0.12906 | dB | tt sample 6 | -0.061157 | 0.12906 | met on the schematic |
 | Sigma of the rectifier op-amp's input offset before trim | at most 3.5 | 2.6817 | mV | tt, sigma of 20 samples | 2.6817 | 2.6817 | met on the schematic |
 | Rectifier op-amp residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.53436 | mV | ss_cold sample 4 | 0.037263 | 0.53436 | met on the schematic |
 | Comparator residual after a trim at one end of the temperature range, read at the other, worse direction | at most 0.75 | 0.33112 | mV | ff_hot sample 1 | 0.021057 | 0.33112 | met on the schematic |
@@ -104,6 +105,13 @@ Whole chain (`signoff/noosig.toml`):
 | DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.56928 | us | ss_cold | 0.46627 | 0.56928 | met on the schematic |
 | Phase margin of the comparator's loop that holds VREF across its DAC reference resistor | at least 55 | 88.335 | deg | ss_cold | 88.335 | 107.09 | met on the schematic |
 | Comparator DAC reference loop within 5 % of its final value, after the supply reaches 90 % | at most 44 | 0.55607 | us | ss_cold | 0.45731 | 0.55607 | met on the schematic |
+| AGC knee, LEVEL - VREF where the amplifier's output current is zero | at least 137.8, at most 154.6 | 148.32 | mV | ss_cold | 147.08 | 148.32 | met on the schematic |
+| AGC knee, mismatch samples | at least 137.8, at most 154.6 | 148.93 | mV | tt sample 17 | 145.22 | 148.93 | met on the schematic |
+| VG back within 20 mV of its rest point after LEVEL falls below the release threshold | at most 25 | 14.982 | us | ss_cold | 12.088 | 14.982 | met on the schematic |
+| VG below 10 mV after the enable falls | at most 1 | 0.1548 | us | ss_cold | 0.1429 | 0.1548 | met on the schematic |
+| VREFB - VREF, no mismatch | at least -0.5, at most 0.5 | 0.131 | mV | ff_hot | -0.1155 | 0.131 | met on the schematic |
+| VREFB output impedance, largest from DC to 500 kHz | at most 50 | 42.042 | ohm | ss_cold | 38.33 | 42.042 | met on the schematic |
+| VREFB buffer phase margin, worst of no load, 2 pF and 750 ohm | at least 55 | 59.163 | deg | ss_cold | 59.163 | 61.854 | met on the schematic |
 
 ## Ports
 

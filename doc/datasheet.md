@@ -110,7 +110,7 @@ with VTH equal to VREF, LOS stays low in silence and with a tone alike.
 
 ## Performance
 
-The figures come from the clean-clone CI run of commit e2a48c9, where the rectifier core is its
+The figures come from the clean-clone CI run of commit 457dd23, where the rectifier core is its
 extracted layout (capacitance only) and every other block a schematic with estimated wire loads.
 The model's figures are marked. The README carries the whole table of both sign-off runs.
 
@@ -118,27 +118,30 @@ The model's figures are marked. The README carries the whole table of both sign-
 |---|---|---|---|
 | Level error after trim | 3 mV peak, 100 kHz | +0.094 dB (ff_hot) | ±0.5 dB |
 | Level error after trim | 6 / 10 / 20 mV peak | +0.044 / +0.037 / -0.017 dB | ±0.5 dB |
-| Level error after trim | 3 mV peak, 500 kHz | -0.384 dB (ss_cold) | ±0.5 dB |
+| Level error after trim | 3 mV peak, 500 kHz | -0.334 dB (ss_cold) | ±0.5 dB |
 | Level error after trim | 2 mV peak | +0.185 dB (ff_hot) | ±0.5 dB, not binding |
-| Level error under mismatch | 3 mV, 6 samples at tt | -0.105 dB | ±0.5 dB |
+| Level error under mismatch | 3 mV, 6 samples at tt | +0.129 dB | ±0.5 dB |
 | Level error, no trim | 3 mV, 6 samples at tt | +3.45 dB | ±0.5 dB, not binding, missed |
 | LOS deassert threshold | re 6 mV peak, 1.5 dB/ms ramp | +0.044 dB (tt) | ±1 dB |
-| Hysteresis | | 2.97 to 3.10 dB | 2 to 4 dB |
-| LOS assert time | 20 to 2 mV step | 107.2 us (ss_cold) | 150 us |
+| Hysteresis | | 2.97 to 3.09 dB | 2 to 4 dB |
+| LOS assert time | 20 to 2 mV step | 107.4 us (ss_cold) | 150 us |
 | LOS deassert time | 2 to 20 mV step | 14.0 us (ss_cold) | 50 us |
-| A2 residual offset after trim | 6 samples a corner | 0.306 mV (ff_hot sample 6) | 0.75 mV |
-| Comparator residual offset after trim | 6 samples a corner | 0.267 mV (ff_hot sample 2) | 0.75 mV |
+| A2 residual offset after trim | 6 samples a corner | 0.303 mV (ff_hot sample 6) | 0.75 mV |
+| Comparator residual offset after trim | 6 samples a corner | 0.247 mV (ss_cold sample 1) | 0.75 mV |
 | A2 residual, trim at one end of -40 to 85 C, read at the other | 6 samples a corner | 0.534 mV (ss_cold sample 4) | 0.75 mV |
 | Comparator residual, the same | 6 samples a corner | 0.331 mV (ff_hot sample 1) | 0.75 mV |
 | Supply current | tt, 20 mV tone, IBIAS included | 352 uA | 800 uA |
 | Current drawn from VREF | | 0.042 uA | 0.2 uA |
-| Model minus transistor level | 10 mV, 100 kHz (model) | -0.165 dB (ss_cold) | ±0.3 dB |
+| Model minus transistor level | 10 mV, 100 kHz (model) | -0.167 dB (ss_cold) | ±0.3 dB |
 
 Every binding row is met. The level at 3 mV and 500 kHz at ss_cold is the row with the least
-margin (0.116 dB left), from A2's dead time at the negative crossing. The trimmed offsets still
+margin (0.166 dB left in this run, 0.116 dB in the run of e2a48c9), from A2's dead time at the
+negative crossing. It also moves with A2's last trim decision at ss_cold, which is marginal: a
+run that ended one code lower read -0.563 dB (see the design failures). The trimmed offsets still
 drift by a few tenths of a millivolt over temperature, mostly from the trim step, which grows by
 about 4 % from -40 to 85 C. The untrimmed level, a stretch row, read +3.45 dB against +1.19 dB in the run
-of bd83c38, and the model's agreement -0.165 against -0.070 dB. Neither change has been analysed.
+of bd83c38, and the model's agreement -0.167 against -0.070 dB. Neither change has been analysed,
+and the untrimmed bench's LEVEL is still settling in its window.
 The mirror's new source resistors gave the drawn rectifier new mismatch draws and a new untrimmed
 offset, which calibration takes out.
 

@@ -138,6 +138,15 @@ offset from -2.84 to +2.07 mV (sigma 1.63 mV). Every seed lies inside 0.5 dB. Th
 
 ## Run time
 
+A clean-clone run of `.ci/run` on commit 457dd23 (HOME empty, 8 cores) took 38 minutes 37 s and
+290 CPU minutes (17,400 CPU seconds), rc 0, with SIGNOFF PASS on both configurations: 45 of 45
+rows and 3 of 3 faults in the chain's. The digital bench clock took the offset bench at tt
+(sample 1) from 71,530 to 19,398 Newton iterations, and its 18 runs summed 1921 s against 7009 s.
+The benches' summed run times were los 2625 s, level 2191, offset 1921, trim_drift 1799, step
+1157, chain 1053 and level_mismatch 925. The tone benches now cost most, at about 10 time points
+and 3 iterations a microsecond of tone, and trim_drift's operating points did not change. An
+earlier run of d5566b8 took 318 CPU minutes while other simulations shared the machine.
+
 A clean-clone run of `.ci/run` on commit e2a48c9 (HOME empty, 8 cores) took 73 minutes and
 530 CPU minutes, rc 0, with SIGNOFF PASS on both configurations: 38 of 38 rows and 3 of 3 faults
 in the chain's, 3 rows, DRC, LVS, extraction and 1 fault in the rectifier's. The chain's benches
