@@ -447,8 +447,13 @@ below the 100 kohm point. The attack comparator covers that distance.
 tone stepped from 10 to 560 mV at 0.9 ms and held for 600 us (tt, a chain deck that is
 not committed). LEVEL - VREF averaged 195 mV over the last 100 us with 213 mV peak to peak,
 VG 1.25 V, and GOUT reached 9 mV, so the loop had not settled at the knee. LOS still asserted
-116 us after the tone stopped. The knee amplifier and the attack comparator (206 mV) probably
-take turns, but the run did not show which.
+116 us after the tone stopped. The waveform shows a cycle of about 190 us between the two
+comparators. Above 206 mV the attack charges CAGC at about 15 mV/us, so VG reaches 1.56 to
+1.67 V within some 50 us, faster than the filter's 38 us lets LEVEL follow. LEVEL then falls
+through the release threshold (about 106 mV), the release pulls VG down to 0.72 V, below its
+rest point, and LEVEL rises to 300 mV again. The attack has to stop where MA starts to conduct,
+since it is only meant to cross the dead zone of G2, and the release needs a threshold or a
+blanking time that an attack's undershoot cannot reach. That is the fix to try next.
 
 **With the blocks in the chain, A2's calibration at ss_cold ended one code lower.** The chain
 bench at ss_cold chose rectifier code 31 instead of 32 with AGC_EN low. The level bench (which
