@@ -453,7 +453,12 @@ comparators. Above 206 mV the attack charges CAGC at about 15 mV/us, so VG reach
 through the release threshold (about 106 mV), the release pulls VG down to 0.72 V, below its
 rest point, and LEVEL rises to 300 mV again. The attack has to stop where MA starts to conduct,
 since it is only meant to cross the dead zone of G2, and the release needs a threshold or a
-blanking time that an attack's undershoot cannot reach. That is the fix to try next.
+blanking time that an attack's undershoot cannot reach. That is the fix to try next. With the
+attack switched off in the same deck, the loop came down without overshoot: LEVEL - VREF read
+511 mV 50 us after the step, 167 mV after 500 us and 154 mV after 550 us, VG settled at 1.20 V,
+GOUT's lowest point was 0.133 V, and LOS asserted 80 us after the tone stopped. The linear
+amplifier alone took about 500 us to come within 1 dB, against the 300 us of the step row, so an
+attack is still needed, only one that stops before the knee.
 
 **With the blocks in the chain, A2's calibration at ss_cold ended one code lower.** The chain
 bench at ss_cold chose rectifier code 31 instead of 32 with AGC_EN low. The level bench (which
