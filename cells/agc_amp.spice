@@ -81,27 +81,27 @@ XRMPO_2 RMPO_1 PO VSS sky130_fd_pr__res_high_po w=0.35 l=1270   $ unit
 
 * integrating capacitor, 22 units of 1.8 pF
 XCA00 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 40 pF with the others, Gm/C near 4200 per second
-XCA01 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA02 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA03 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA04 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA05 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA06 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA07 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA08 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA09 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA10 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA11 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA12 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA13 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA14 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA15 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA16 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA17 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA18 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA19 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA20 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCA21 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA01 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 2 of 22
+XCA02 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 3 of 22
+XCA03 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 4 of 22
+XCA04 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 5 of 22
+XCA05 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 6 of 22
+XCA06 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 7 of 22
+XCA07 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 8 of 22
+XCA08 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 9 of 22
+XCA09 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 10 of 22
+XCA10 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 11 of 22
+XCA11 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 12 of 22
+XCA12 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 13 of 22
+XCA13 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 14 of 22
+XCA14 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 15 of 22
+XCA15 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 16 of 22
+XCA16 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 17 of 22
+XCA17 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 18 of 22
+XCA18 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 19 of 22
+XCA19 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 20 of 22
+XCA20 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 21 of 22
+XCA21 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ unit 22 of 22
 
 * release comparator, falls near 106 mV and rises near 111 mV
 * The threshold is XRC.. over the replica's resistor times VREF, as for the knee. In the state
@@ -119,7 +119,7 @@ XMHREL HREL VBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.35 ad=0.122 as=0.122 
 XMSREL S2REL BREL HREL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ on while LEVEL is below
 XMREL5 BREL OREL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the mirror's W/L, small for a light O node
 XMREL6 BREL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 300 nA, one branch
-XIREL BREL VSS VSS VDD VDD ABOVEREL sky130_fd_sc_hd__inv_1
+XIREL BREL VSS VSS VDD VDD ABOVEREL sky130_fd_sc_hd__inv_1   $ squares the comparator output, one gate load
 
 * attack comparator, rises near 205 mV and falls near 198 mV
 XMTATK TATK VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=8 ad=1.392 as=1.392 pd=10.18 ps=10.18   $ 0.9 uA tail
@@ -135,7 +135,7 @@ XMHATK HATK VBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd
 XMSATK S2ATK BATK HATK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ on while LEVEL is below
 XMATK5 BATK OATK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the mirror's W/L, small for a light O node
 XMATK6 BATK VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 300 nA, one branch
-XIATK BATK VSS VSS VDD VDD ABOVEATK sky130_fd_sc_hd__inv_1
+XIATK BATK VSS VSS VDD VDD ABOVEATK sky130_fd_sc_hd__inv_1   $ squares the comparator output, one gate load
 
 * floor comparator, VG against VREST
 * The VG side is wider, so the comparator trips at VREST less nVt ln 1.45 (12 mV at tt) and
@@ -150,14 +150,14 @@ XMGP1 GD GD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.
 XMGP2 GO GD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ matched to XMGP1
 XMGP3 BG GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ copies the mirror
 XMGN BG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ one tail unit, one branch
-XIG BG VSS VSS VDD VDD VGOK sky130_fd_sc_hd__inv_1
+XIG BG VSS VSS VDD VDD VGOK sky130_fd_sc_hd__inv_1   $ squares the floor comparator, one gate load
 
 * control
 XLR ABOVEREL VGOK VSS VSS VDD VDD RELN sky130_fd_sc_hd__nand2_1   $ high when LEVEL or VG is low
-XLT ON RELN VSS VSS VDD VDD TGP sky130_fd_sc_hd__nand2_1
-XLTN TGP VSS VSS VDD VDD TGN sky130_fd_sc_hd__inv_1
-XLA ON ABOVEATK VSS VSS VDD VDD ATTN sky130_fd_sc_hd__nand2_1
-XLON ON VSS VSS VDD VDD ONN sky130_fd_sc_hd__inv_1
+XLT ON RELN VSS VSS VDD VDD TGP sky130_fd_sc_hd__nand2_1   $ drives one small PMOS switch gate
+XLTN TGP VSS VSS VDD VDD TGN sky130_fd_sc_hd__inv_1   $ drives one small NMOS switch gate
+XLA ON ABOVEATK VSS VSS VDD VDD ATTN sky130_fd_sc_hd__nand2_1   $ drives the attack switch gate
+XLON ON VSS VSS VDD VDD ONN sky130_fd_sc_hd__inv_1   $ drives the clamp gate
 
 * release to VREST
 * XRREL limits the current into VREST and sets a 4 us time constant with CAGC.
